@@ -1,5 +1,9 @@
 ota input-referred offset in the SHA hold configuration
 .param vicm=1.5
+.include cells/tgate.spice
+.include cells/ladder.spice
+.include cells/bias.spice
+.include cells/comp.spice
 .include levels/sha.spice
 .include levels/mdac.spice
 
