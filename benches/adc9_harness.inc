@@ -1,6 +1,11 @@
 * adc9 testbench harness: references, clock, sequencer and its buffers
 * The including deck supplies vdda, vddd, inp, inn and pd, and the model seq.
 
+* Restore the default trtol, which ngspice cuts to 1 once XSPICE bridges are present.
+* At 1 it took twice the timepoints and three times the rejected ones with the
+* same codes (doc/simulation_cost.rst). KLU factors the matrix faster.
+.option xtrtol=7 klu
+
 * references through their source impedance
 vvrefp vrefp0 0 2.0
 rvrefp vrefp0 vrefp 50

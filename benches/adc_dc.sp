@@ -26,7 +26,8 @@ rinn inn0 inn 100
 .control
 set num_threads=1
 save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd)
-tran 1n 10.5u
+* steps of at most 5 ns between clock edges, which keep their own short steps
+tran 5n 10.5u
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd)

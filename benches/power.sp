@@ -20,7 +20,8 @@ rinn inn0 inn 100
 .control
 set num_threads=1
 save v(valid) v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 1n 9.2u
+* steps of at most 5 ns between clock edges, which keep their own short steps
+tran 5n 9.2u
 meas tran t_first when v(valid)=0.9 rise=1
 let t_from = t_first
 let t_to = t_first + 4u

@@ -16,5 +16,9 @@ These cost a run each and are kept here so they are not met again.
 - d_cosim under ``signoff sim`` needs its image as ``$ROOT/build/rtl/...``,
   since each run has its own folder.
 - The maximum time step of ``tran`` is its print step, so a 0.1 ns step on an
-  800 ns record cost 72 s for each run; the benches use 0.5 to 1 ns.
+  800 ns record cost 72 s for each run. The transient benches of the SHA and
+  the whole converter print at 5 ns, and the clock edges still get their own
+  short steps.
+- ngspice cuts trtol to 1 when a deck holds an XSPICE device, which doubles the
+  timepoints of a d_cosim bench; ``.option xtrtol=7`` restores the default.
 - l = 40 um is beyond the g5v0d10v5 model range (20 um at most).
