@@ -59,3 +59,88 @@ def test_mdac_settle_refuses_a_residue_far_from_one_volt(tmp_path):
 def test_mdac_settle_refuses_a_garbled_record(tmp_path):
     (tmp_path / "settle.txt").write_text(" time v(outp)\n 0 x\n")
     assert run(["benches/mdac_settle.py"], tmp_path).returncode != 0
+
+
+def sha_record(path, cm_errors, hold_errors, stop_hold=9):
+    """SHA record of back-to-back conversions after one warm-up.
+
+    cm_errors[c][h] is the output CM error of hold h of judged conversion c,
+    hold_errors[c] the error of its first hold.
+    """
+    count = len(cm_errors) + 1
+    t = np.arange(0, 200e-9 + 2e-6 * (count - 1) + 1.81e-6, 0.5e-9)
+    period = np.floor((t - 0.2e-9) / 200e-9).astype(int)
+    phase = (t - 0.2e-9) - period * 200e-9
+    conversion, step = np.divmod(period - 1, 10)
+    p2e = np.where((phase > 113e-9) & (phase < 199e-9), 3.3, 0.0)
+    sin = np.where((step == 0) & (phase > 5e-9) & (phase < 108e-9), 3.3, 0.0)
+    cm = np.zeros(t.size)
+    diff = np.full(t.size, 0.5)
+    for c, errors in enumerate(cm_errors):
+        for h, error in enumerate(errors):
+            cm[(conversion == c + 1) & (step == h)] = error
+        diff[(conversion == c + 1) & (step == 0)] = 0.95 + hold_errors[c]
+    diff[(conversion == 0) & (step == 0)] = 0.95
+    cut = t.size if stop_hold == 9 else np.nonzero((conversion == count - 1) & (step == stop_hold))[0][0]
+    vcm = np.full(t.size, 1.5)
+    columns = [t, 1.5 + cm + diff / 2, 1.5 + cm - diff / 2, np.full(t.size, 1.975),
+               np.full(t.size, 1.025), vcm, p2e, sin, np.full(t.size, 3.3)]
+    write(path, ["v(soutp)", "v(soutn)", "v(inp)", "v(inn)", "v(vcm)", "v(p2e)", "v(sin)", "v(vdda)"],
+          [column[:cut] for column in columns])
+
+
+def sha_points(path, levels):
+    path.write_text("".join(f"point {level}\n" for level in levels))
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def test_sha_cm_reads_the_worst_hold_in_either_order(tmp_path):
+    quiet = [0.001] * 9
+    loud = [0.001] * 9
+    loud[5] = -0.024
+    for cm_errors in ([quiet, loud, quiet], [loud, quiet, quiet], [quiet, quiet, loud]):
+        sha_record(tmp_path / "sha_cm.txt", cm_errors, [0.0002, 0.0004, 0.0001])
+        sha_points(tmp_path / "points.txt", [0.5, 2.5, 0.5])
+        result = run(["benches/sha_cm.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        values = figures(result.stdout)
+        assert values["vocm_err_mv"] == pytest.approx(24.0, abs=0.01)
+        assert values["hold_err_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_sha_cm_tells_a_positive_error_from_half_its_size(tmp_path):
+    errors = [[0.006] * 9, [-0.003] * 9]
+    sha_record(tmp_path / "sha_cm.txt", errors, [0.0, 0.0])
+    sha_points(tmp_path / "points.txt", [1.0, 1.05])
+    result = run(["benches/sha_cm.py"], tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert figures(result.stdout)["vocm_err_mv"] == pytest.approx(6.0, abs=0.01)
+    assert "at 1.000 V, hold 0" in result.stdout
+
+
+def test_sha_cm_refuses_a_record_cut_short(tmp_path):
+    sha_record(tmp_path / "sha_cm.txt", [[0.001] * 9] * 2, [0.0, 0.0], stop_hold=6)
+    sha_points(tmp_path / "points.txt", [1.0, 1.05])
+    assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
+
+
+def test_sha_cm_refuses_levels_that_do_not_match_the_conversions(tmp_path):
+    sha_record(tmp_path / "sha_cm.txt", [[0.001] * 9] * 2, [0.0, 0.0])
+    sha_points(tmp_path / "points.txt", [1.0, 1.05, 1.1])
+    assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
+    (tmp_path / "points.txt").write_text("point 1.0\npoint one\n")
+    assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
+
+
+def test_sha_cm_refuses_a_garbled_record(tmp_path):
+    sha_points(tmp_path / "points.txt", [1.0])
+    (tmp_path / "sha_cm.txt").write_text(" time v(soutp)\n 0 1.5\n 1e-9 nan\n")
+    assert run(["benches/sha_cm.py"], tmp_path).returncode != 0

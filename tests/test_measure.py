@@ -7,6 +7,7 @@ import pytest
 from measure.codes import code_error, ideal_code, residue_decisions, rsd_code
 from measure.loop import break_loop_gain, double_injection, phase_margin
 from measure.settle import settling_time, value_at, worst_deviation
+from measure.holds import window_mean
 from measure.wrdata import DataError, read_wrdata, read_wrdata_blocks
 
 FREQ = np.logspace(3, 10, 2001)
@@ -196,3 +197,13 @@ def test_wrdata_refuses_garbled_files(tmp_path, text):
 def test_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(DataError):
         read_wrdata(tmp_path / "none.txt")
+
+
+def test_window_mean_cancels_a_zigzag_and_reads_a_ramp():
+    t = np.arange(0, 101) * 5e-9
+    zigzag = 0.95 + 0.0023 * (-1.0) ** np.arange(t.size)
+    assert window_mean(t, zigzag, 200e-9, 210e-9) == pytest.approx(0.95, abs=1e-9)
+    ramp = 2.0 * t / 1e-6
+    assert window_mean(t, ramp, 100e-9, 300e-9) == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(DataError):
+        window_mean(t, ramp, 450e-9, 510e-9)
