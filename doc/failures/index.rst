@@ -23,4 +23,6 @@ Each note records one failure met while designing adc9, its cause and its fix.
    latch-first-phase
    hold-error-reading
    sequencer-bench-race
+   sha-cm-warm-up
+   xspice-trtol
    tool-traps
