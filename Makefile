@@ -62,10 +62,9 @@ setup:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# convert four DC levels on transistors at the typical corner and print the codes
+# convert four DC levels on transistors at the typical corner, printing progress and the codes
 convert: rtl
-	signoff sim signoff/adc.toml adc_dc --corner tt --at vicm=1.5
-	grep -h "^code" build/signoff/adc.sim.adc_dc/spec/adc_dc/tt_vicm_1.5/post.log
+	$(PYTHON) benches/convert.py
 
 # OTA gm and tail headroom against input CM at ss, tt and ff (recorded in doc/ota_gm_sweep.rst)
 .PHONY: sweep-gm
@@ -75,3 +74,4 @@ sweep-gm:
 	  grep "^sweep" build/signoff/adc.sim.ota_gm/spec/ota_gm/$$corner/run.log > build/ota_gm_$$corner.txt; \
 	done
 	$(PYTHON) benches/gm_table.py build/ota_gm_ss.txt build/ota_gm_tt.txt build/ota_gm_ff.txt > doc/ota_gm_sweep.rst
+

@@ -29,4 +29,13 @@ module adc_seq_cosim (
         .valid  (valid)
     );
 
+    // Report progress into the simulator's log, so a long transient shows each code as it
+    // comes and the simulated time once a microsecond (one rising edge of five)
+    always @(posedge clk)
+        if ($time % 1000 < 200)
+            $display("sequencer: %0.1f us simulated", $realtime / 1000.0);
+
+    always @(posedge valid)
+        $display("sequencer: code %0d at %0.3f us", d, $realtime / 1000.0);
+
 endmodule
