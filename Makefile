@@ -75,3 +75,7 @@ sweep-gm:
 	done
 	$(PYTHON) benches/gm_table.py build/ota_gm_ss.txt build/ota_gm_tt.txt build/ota_gm_ff.txt > doc/ota_gm_sweep.rst
 
+# Cell benches at tt, ss and ff, recorded in doc/cell_checks.rst (failures too)
+.PHONY: cell-checks
+cell-checks:
+	$(PYTHON) benches/cell_checks.py
