@@ -183,10 +183,16 @@ unless a row names another run. None is from the model or an extracted layout.
      -
      - 14 mW
    * - VDDA current in power-down
-     - CLK running
-     - 10.1 uA
-     - 8.4 uA
-     - 12.4 uA
+     - CLK running, ``pd`` at commit cf3c578
+     - 9.9 uA
+     - 8.3 uA
+     - 12.2 uA
+     - reported
+   * - VDDA current in power-down
+     - CLK stopped, ``pd`` at commit cf3c578 (``doc/powerdown_current.rst``)
+     - 0.002 uA
+     - 0.001 uA
+     - 0.063 uA
      - reported
 
 Curves
