@@ -1,4 +1,5 @@
 """Run the cell benches at every corner and record their figures in doc/cell_checks.rst."""
+import math
 import re
 import subprocess
 import sys
@@ -47,6 +48,9 @@ def judge(log, returncode):
             number = float(value)
         except ValueError:
             failures.append(f"{name} is not a number ({value})")
+            continue
+        if not math.isfinite(number):
+            failures.append(f"{name} = {value}")
             continue
         if name in COUNTS and number != 0:
             failures.append(f"{name} = {value}")

@@ -1,0 +1,34 @@
+"""The cell-check record's judge on known, failing and garbled logs."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from cell_checks import judge  # noqa: E402
+
+LOG = """Doing analysis at TEMP = 27.000000
+t_rise              =  6.65e-10 targ=  2.1e-07 trig=  2.1e-07
+errors = 0
+select_overlap_ns = 0.12
+pd_ok = 1
+"""
+
+
+def test_judge_reads_the_echoed_figures_only():
+    figures, failures = judge(LOG, 0)
+    assert figures == {"errors": "0", "select_overlap_ns": "0.12", "pd_ok": "1"}
+    assert failures == []
+
+
+def test_judge_fails_a_count_a_flag_an_error_line_and_an_exit_status():
+    for text, code in ((LOG.replace("errors = 0", "errors = 2"), 0), (LOG.replace("pd_ok = 1", "pd_ok = 0"), 0),
+                       (LOG + "error: a delay measure found no edge\n", 0), (LOG, 1)):
+        _, failures = judge(text, code)
+        assert len(failures) == 1, failures
+
+
+def test_judge_fails_a_missing_log_and_a_garbled_figure():
+    assert judge(None, 0)[1]
+    assert judge("nothing here\n", 0)[1]
+    assert judge(LOG.replace("0.12", "nan0.1x"), 0)[1]
+    assert judge(LOG.replace("0.12", "nan"), 0)[1]
