@@ -4,7 +4,8 @@ Design review findings
 The plan of adc9 was reviewed before design work by breaking it with concrete
 cases at the worst corner. This table keeps each finding, its fix and the bench,
 test or run that shows the fault gone. Rows R1 to R10 come from the first review
-of the plan and rows S1 and S2 from a second reading of it. A run named in the
+of the plan, rows S1 and S2 from a second reading of it, and rows V1 and V5
+to V8 from the review of the first landed design. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -123,3 +124,65 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        the steering path so that the CMFB break keeps its margin.
      - ``sha_loop`` and ``mdac_loop`` print ``cm_cmfb_pm_deg`` and
        ``cm_out_pm_deg``.
+   * - V1
+     - ``sha_cm`` read its first hold 0.3 us into a transient that started from
+       the operating point, before the CM loops had settled. At tt, vicm
+       2.5 V, the output CM was -52 mV just before the sample and still
+       drifting.
+     - major
+     - ``sha_cm`` runs back-to-back conversions with the phases and enables
+       of a conversion in one transient. A 2 us warm-up conversion is not
+       judged; then the input CM steps through the points within +-0.25 V of
+       the ``at`` value in 50 mV steps, one per conversion, and all nine holds
+       of each are read. The 0.5 and 2.5 V points add a jump to the other end
+       of the range and back, judged like the other conversions of their run.
+       ``hold_err_mv`` averages the input over 10 ns ahead of the sample
+       (``doc/failures/sha-cm-warm-up.rst``).
+     - ``sha_cm`` with the decks of commit 33ead44: 48.3 mV at the 0.5 V point
+       and 42.7 mV at the 1.5 V point at tt, 36.2 mV at the 1.5 V point at ss
+       and 90.7 mV at the 2.5 V point at ff, in 2.2 to 2.9 CPU-minutes a run
+       at tt and 3.4 at ss. The row is still open (``signoff/pending``).
+   * - V5
+     - A CI run took 213 CPU-minutes. An ``adc_dc`` run took twice the
+       timepoints per simulated microsecond of ``sha_cm``, and the detector
+       fault reran the 15 runs of ``sha_cm``.
+     - critical
+     - ``.option xtrtol=7 klu`` in the converter's harness restores the trtol
+       that XSPICE devices cut to 1, and the transient benches print at 5 ns
+       instead of 1 ns. The fault is aimed at ``sha_output_cm_ends``, a row of
+       the project's own on the short bench ``sha_cm_ends`` (0.5 V, then a jump
+       to 2.5 V, after the warm-up).
+     - ``doc/simulation_cost.rst`` (e385ff1 against 7a7dda5, at tt):
+       ``adc_dc`` 6.7 to 2.2 CPU-minutes a run with the same codes, ``wake``
+       9.0 to 3.0 with the same first code, ``power`` 5.3 to 1.8 with 8.10 mW
+       both times. ``sha_cm_ends`` (commit 33ead44) takes 0.8 CPU-minutes at
+       tt and 1.1 at ss. Its row misses at 48.4 mV at tt without the fault and
+       reads 806 mV with it, so the fault stands in ``signoff/pending`` until
+       the row is met.
+   * - V6
+     - ``pd`` reported 8.4 to 12.4 uA of VDDA current in power-down with CLK
+       running, from an unknown source.
+     - minor
+     - ``pd`` stops CLK after 2 us and prints ``ipd_stopped_ua`` beside
+       ``ipd_ua``. Branch currents show the comparators' latches, the clock
+       level shifter, clkgen's input buffer and the reference decoder switching
+       with CLK (``doc/powerdown_current.rst``).
+     - ``pd`` at tt: 9.9 uA with CLK running and 0.002 uA with CLK stopped;
+       8.3 and 0.001 uA at ss, 12.2 and 0.063 uA at ff.
+   * - V7
+     - ``comp_check``, ``lvlshift_delay``, ``clkgen_check`` and
+       ``swdrv_check`` were run by hand only.
+     - minor
+     - ``make cell-checks`` runs the four benches at tt, ss and ff and writes
+       their figures and failures to ``doc/cell_checks.rst`` with the commit.
+     - ``make cell-checks`` at commit b94890e: all four benches passed at every
+       corner (``doc/cell_checks.rst``).
+   * - V8
+     - ``make setup convert`` printed nothing for over seven minutes.
+     - minor
+     - The d_cosim wrapper prints each code and the simulated time every
+       microsecond into the run's log, and ``make convert`` follows that log
+       and prints the CPU and wall time at the end.
+     - ``make convert``: codes 499, 12, 320 and 191, each printed as it came,
+       in 2.3 CPU-minutes and 2.4 minutes of wall time at tt with other runs
+       on the machine; the README gives the expected time.

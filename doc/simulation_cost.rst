@@ -1,0 +1,170 @@
+Simulation cost
+===============
+
+The whole-converter benches (``adc_dc``, ``wake``, ``power``, ``pd``) run the
+transistor-level core with the sequencer's RTL in Icarus through d_cosim, and
+they dominate the CPU time of a sign-off run. This page gives the profile that
+the benches' settings were chosen from and the CPU time of one run of each
+bench before and after. Measure your own changes the same way: prefix the run
+with ``/usr/bin/time -v`` and add ``rusage all`` after the ``tran`` of a scratch
+copy of the deck.
+
+Profile
+-------
+
+The profile is a 4.4 us ``adc_dc`` run at tt, vicm 1.5 V (one conversion and
+its code), from the deck that ``signoff sim`` wrote at commit e385ff1 and then
+edited one setting at a time. CPU time is user time on one thread, with other
+runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Setting
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU (s)
+   * - as at e385ff1 (trtol cut to 1, 1 ns print step)
+     - 13974
+     - 4254
+     - not read
+     - 193
+   * - ``.option xtrtol=7``
+     - 7814
+     - 1431
+     - 35875
+     - 124
+   * - and ``tran 5n``
+     - 4816
+     - 1413
+     - 26924
+     - 72
+   * - and dac_bridge edges of 1 ns instead of 0.2 ns
+     - 4786
+     - 1388
+     - 26717
+     - 70
+   * - ``tran 5n`` with ``.option xtrtol=7 klu`` (adopted)
+     - 4821
+     - 1420
+     - 27016
+     - 61
+
+A 3 us run of the same deck as at e385ff1 took 9255 accepted and 2810
+rejected timepoints, 41288 iterations and 109 s, 67% of it in device load.
+With ``xtrtol=7`` it took 5228, 936, 23788 and 65 s.
+
+The extra timepoints came from two places:
+
+- ngspice cuts trtol from 7 to 1 as soon as a deck holds an XSPICE device,
+  which the d_cosim sequencer and its bridges are. The log says "Reducing
+  trtol to 1 for xspice 'A' devices". This doubled the timepoints of every
+  switching edge and tripled the rejected ones.
+- The print step of ``tran`` (1 ns) is also its maximum step, so the quiet
+  stretches between clock edges cost 180 timepoints per 200 ns period.
+
+Counted per clock period after 0.6 us, the run took 633 timepoints at
+e385ff1, 353 with ``xtrtol=7`` and 223 with the 5 ns step. Of the 223, about
+100 fall in the 15 ns after the rising CLK edge and 80 in the 10 ns after the
+falling edge, where the level shifters, clkgen, the switch drivers and the
+comparators switch one after another. The rest is one step per 5 ns. The
+XSPICE bridges' own edges, the d_cosim delay and the 0.2 ns source edges cost
+little: slowing the dac_bridge edges to 1 ns saved 0.6% of the timepoints, so
+the 0.2 ns logic edges of the specification were kept. ``method=gear`` had
+taken more timepoints, not fewer.
+
+Accuracy
+--------
+
+The SHA's held differential output at the nine hold ends of the profiled
+conversion moved by 0.08 mV on the input hold between the first and the
+adopted setting. The difference doubles with each residue, as the MDAC's gain
+of two predicts, and reaches 24.8 mV on r(8), which is 0.2 mV referred to the
+input (0.05 LSB). All three settings gave code 499. The full ``adc_dc`` runs
+at tt gave the same codes before and after (table below).
+
+At 5 ns steps the trapezoidal rule leaves a step-to-step zigzag of up to 2.3 mV
+on the 100 ohm input pins of ``sha_cm`` while the input switch is closed.
+``sha_cm.py`` therefore averages the input over the 10 ns before it reads the
+sample. The output CM at the hold ends moved by at most 1.4 mV between a 1 ns
+and a 5 ns step (``sha_cm_ends`` at tt).
+
+CPU time per run
+----------------
+
+Each figure is user plus system time of ``signoff sim`` at tt divided by the
+number of runs it made, three at a time while other runs shared the eight
+cores. "Before" is the deck at commit e385ff1. "After" is commit 7a7dda5 for
+``adc_dc``, ``wake`` and ``power``, cf3c578 for ``pd`` and 33ead44 for
+``sha_cm`` and ``sha_cm_ends``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 15 15 30
+
+   * - Bench
+     - Run
+     - Before (min)
+     - After (min)
+     - Figures before and after
+   * - ``adc_dc``
+     - vicm 0.5, 1.5, 2.5 V
+     - 6.7
+     - 2.2
+     - codes 500, 11, 320, 191 at 0.5 V and 499, 12, 320, 191 at 1.5 and
+       2.5 V, both times
+   * - ``wake``
+     - both cases
+     - 9.0
+     - 3.0
+     - first code 4.051 us after release and no bad code, both times; 3.3
+       CPU-minutes at ss after
+   * - ``sha_cm``
+     - vicm 1.5 V
+     - 2.5
+     - 2.9
+     - 37.6 mV on 11 single-hold transients, 42.7 mV on 11 conversions after a
+       warm-up (the bench changed, ``doc/failures/sha-cm-warm-up.rst``)
+   * - ``sha_cm``
+     - vicm 0.5 V
+     -
+     - 2.2
+     - 48.3 mV over eight conversions with the jump to 2.5 V and back
+   * - ``sha_cm``
+     - vicm 1.5 V at ss, 2.5 V at ff
+     -
+     - 3.4, 2.2
+     - 36.2 mV at ss, 90.7 mV at ff
+   * - ``sha_cm_ends``
+     - one run
+     -
+     - 0.8
+     - 48.4 mV; 47.7 mV (1.1 CPU-minutes) at ss and 90.7 mV (0.9) at ff. With
+       the detector fault applied it reads 806 mV at tt.
+   * - ``pd``
+     - one run
+     - 0.5
+     - 10.1 uA with CLK running before; 9.9 uA with CLK running and 0.002 uA
+       with CLK stopped after, on a 3.5 us run instead of 2 us
+   * - ``power``
+     - one run
+     - 5.3
+     - 1.8
+     - 8.104 mW before, 8.108 mW after
+
+Estimate for a sign-off run
+---------------------------
+
+A fresh-clone ``.ci/run`` at commit e6e9fda took 213 CPU-minutes, about 180 of
+them in sign-off: ``adc_dc`` 64, ``sha_cm`` 44, ``wake`` 27, ``sha_loop`` 21,
+``mdac_loop`` 14 and ``power`` 5, with eight runs sharing eight cores. Scaling
+each by the ratio measured above gives about 21 for ``adc_dc``, 9 for
+``wake`` and 2 for ``power``. ``sha_cm`` now simulates 18 to 24 us a run
+instead of 5 to 9 us, and at about 1.2 times its earlier cost per run it takes
+about 53. ``sha_cm_ends`` and the detector fault, which now reruns that
+bench's row at each corner instead of the 15 runs of ``sha_cm``, add about 3
+each. This is an estimate of about 165 CPU-minutes for the whole CI on the
+schematic, not a measurement; the longest single run measured here is
+``sha_cm`` at ss, vicm 1.5 V, with 3.4 CPU-minutes.

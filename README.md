@@ -52,19 +52,34 @@ corners tt, ss and ff and over each row's `at` points.
 | supply_power | ≤ 14 mW | 8.10 mW | 8.10 | | | met |
 | powerdown_current | reported | 12.4 µA | 10.1 | 8.4 | 12.4 | stretch |
 | sha_output_cm_tight | ≤ 10 mV | 97.1 mV | | | | stretch, missed |
+| sha_output_cm_ends | ≤ 30 mV | 90.7 mV | 48.4 | 47.7 | 90.7 | open (own row, from `sha_cm_ends` with the decks of commit 33ead44) |
 | logic_reset | 0 outputs | 0 | 0 | | | met (from `signoff sim signoff/adc.toml logic`) |
 | model_sndr, model_agreement, logic_bench, flow_* | | | | | | not built |
 | model_dnl_mismatch, core_area | | | | | | stretch, not built |
 
 Supply power counts the analog core, the level shifters and the logic output
 buffers on transistors; the sequencer itself runs as RTL and its power is not
-in the figure. The power-down current is taken with CLK running. The offset is
-the sigma of 30 fixed-seed mismatch samples at tt. `signoff/pending` gives the
-reason for every open row, and `doc/attempts.rst` the attempts made on them.
-One `adc_dc` run (four conversions) took 12 minutes of CPU alone and about
-18 minutes at ss with eight runs sharing eight cores; the whole run took
-82 minutes on eight cores (554 CPU minutes), of which the planted fault's rerun
-of `sha_output_cm` took 15.
+in the figure. The power-down current is taken with CLK running; with CLK
+stopped it is 0.001 to 0.063 µA, and `doc/powerdown_current.rst` shows that
+the rest is the clock path. The offset is the sigma of 30 fixed-seed mismatch
+samples at tt. `signoff/pending` gives the reason for every open row, and
+`doc/attempts.rst` the attempts made on them.
+
+`sha_output_cm` above was read by the earlier `sha_cm`, which judged the first
+hold of a transient started from the operating point. The bench now judges all
+holds of back-to-back conversions after a warm-up conversion
+(`doc/failures/sha-cm-warm-up.rst`). It reads 48.3 mV (vicm 0.5 V point) and
+42.7 mV (1.5 V) at tt, 36.2 mV (1.5 V) at ss and 90.7 mV (2.5 V) at ff with
+the decks of commit 33ead44; the other points were not rerun.
+
+At 8dbd543 one `adc_dc` run (four conversions) took 12 minutes of CPU alone
+and about 18 minutes at ss with eight runs sharing eight cores, and the whole
+run took 82 minutes on eight cores. The whole-converter benches now restore
+ngspice's trtol, which XSPICE devices cut to 1, and take steps of at most 5 ns
+between clock edges. Measured at tt with three runs sharing the machine, an
+`adc_dc` run takes 2.2 CPU-minutes instead of 6.7 with the same codes, and a
+`wake` run 3.0 instead of 9.0 (3.3 at ss). `doc/simulation_cost.rst` has the
+profile and a table for each bench.
 
 ## Sign-off
 
@@ -78,16 +93,25 @@ with its reason, which `.ci/run` prints.
 
 Set up a fresh machine of the project's kind and convert four DC levels on
 transistors at the typical corner, printing the codes against the ideal
-transfer (about 15 minutes of CPU):
+transfer:
 
     make setup convert
+
+The conversion takes about 2.5 CPU-minutes and 2.5 minutes of wall time on one
+core. While it runs it prints the simulated time every microsecond and each
+code as the sequencer gives it, and at the end the CPU and wall time and the
+codes against the ideal transfer. `make setup` adds the time pip takes to
+install the packages of `requirements.txt`, which depends on the network.
 
 Run the tests (measurement code and the sequencer's testbenches):
 
     make test
 
 `make sweep-gm` records the OTA's transconductance against input CM in
-`doc/ota_gm_sweep.rst`. `signoff sim signoff/adc.toml BENCH --corner tt` runs
+`doc/ota_gm_sweep.rst`, and `make cell-checks` runs the comparator, level
+shifter, clock generator and switch driver benches at tt, ss and ff and
+records their figures and failures in `doc/cell_checks.rst` (about 7
+CPU-minutes, three runs at a time). `signoff sim signoff/adc.toml BENCH --corner tt` runs
 one bench at one corner while you design.
 
 ## Tools
