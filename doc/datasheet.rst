@@ -205,7 +205,10 @@ lines of the run at commit 8dbd543.
 
 The SHA's output CM error at the end of each hold, against the ADC input
 common mode. It is the worst of the input hold and the two residue holds that
-follow it.
+follow it, as ``sha_cm`` read them at 8dbd543. ``sha_cm`` now reads the nine
+holds of each conversion after a warm-up conversion
+(``doc/failures/sha-cm-warm-up.rst``), and ``make_plots.py`` plots the worst of
+them once a full run has been made.
 
 .. image:: plots/cm_loop_margin.png
 

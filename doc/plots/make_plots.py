@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("ss", "tt", "ff")
-CM_LINE = re.compile(r"^at ([0-9.]+) V: output CM error ([-0-9.]+) mV, hold error ([-0-9.]+) mV")
+CM_LINE = re.compile(r"^conversion \d+ at ([0-9.]+) V(?: \(jump\))?: output CM error ([-+0-9.]+) mV worst of \d+ holds, "
+                     r"hold error ([-0-9.]+) mV")
 LOOP_LINE = re.compile(r"^at ([0-9.]+) V: dm ([-0-9.]+) deg at [0-9.]+ MHz, cm \(cmfb\) ([-0-9.]+) deg"
                        r" at [0-9.]+ MHz, cm \(out\) ([-0-9.]+) deg")
 
@@ -29,7 +30,9 @@ def collect(folder, bench, pattern):
             match = pattern.match(line)
             if match:
                 values = [float(x) for x in match.groups()]
-                points[corner][values[0]] = values[1:]
+                # a level met twice (the jump back) keeps its larger figures
+                known = points[corner].get(values[0], [0.0] * (len(values) - 1))
+                points[corner][values[0]] = [max(abs(v), k) for v, k in zip(values[1:], known)]
     if not any(points.values()):
         raise SystemExit(f"make_plots: no {bench} progress lines under {folder}")
     return points
@@ -44,7 +47,7 @@ def plot_cm(folder):
     ax.axhline(30, color="grey", linestyle="--", linewidth=0.8)
     ax.set_xlabel("ADC input common mode (V)")
     ax.set_ylabel("SHA output CM error (mV)")
-    ax.set_title("Worst output CM error over the three holds")
+    ax.set_title("Worst output CM error over the nine holds")
     ax.legend()
     fig.tight_layout()
     fig.savefig(HERE / "sha_output_cm.png")
