@@ -25,4 +25,5 @@ Each note records one failure met while designing adc9, its cause and its fix.
    sequencer-bench-race
    sha-cm-warm-up
    xspice-trtol
+   hold-error-zigzag
    tool-traps

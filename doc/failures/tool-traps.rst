@@ -22,3 +22,6 @@ These cost a run each and are kept here so they are not met again.
 - ngspice cuts trtol to 1 when a deck holds an XSPICE device, which doubles the
   timepoints of a d_cosim bench; ``.option xtrtol=7`` restores the default.
 - l = 40 um is beyond the g5v0d10v5 model range (20 um at most).
+- Verilator's ``-Wall`` refuses an initial value on a variable that an
+  ``always`` block assigns (PROCASSINIT), so the d_cosim wrapper takes its
+  once-a-microsecond progress line from ``$time`` instead of a counter.
