@@ -21,19 +21,19 @@ let centre = v(center)
 let levels = vector(13)
 let n = 0
 let k = 0
-while k < 11
-  if centre < 1.5
+while k lt 11
+  if centre lt 1.5
     let x = centre + 0.25 - 0.05 * k
   else
     let x = centre - 0.25 + 0.05 * k
   end
-  if x > 0.4999 and x < 2.5001
+  if x gt 0.4999 and x lt 2.5001
     let levels[n] = x
     let n = n + 1
   end
   let k = k + 1
 end
-if centre < 0.5001 or centre > 2.4999
+if centre lt 0.5001 or centre gt 2.4999
   let levels[n] = 3 - centre
   let levels[n + 1] = centre
   let n = n + 2
@@ -45,7 +45,7 @@ let first = levels[0]
 set wave = ( 0 $&first )
 echo "point $&first" > points.txt
 let c = 1
-while c < n
+while c lt n
   let from = levels[c - 1]
   let to = levels[c]
   let t_from = 2u * (c + 1) - 800n
