@@ -183,10 +183,16 @@ unless a row names another run. None is from the model or an extracted layout.
      -
      - 14 mW
    * - VDDA current in power-down
-     - CLK running
-     - 10.1 uA
-     - 8.4 uA
-     - 12.4 uA
+     - CLK running, ``pd`` at commit cf3c578
+     - 9.9 uA
+     - 8.3 uA
+     - 12.2 uA
+     - reported
+   * - VDDA current in power-down
+     - CLK stopped, ``pd`` at commit cf3c578 (``doc/powerdown_current.rst``)
+     - 0.002 uA
+     - 0.001 uA
+     - 0.063 uA
      - reported
 
 Curves
@@ -199,7 +205,10 @@ lines of the run at commit 8dbd543.
 
 The SHA's output CM error at the end of each hold, against the ADC input
 common mode. It is the worst of the input hold and the two residue holds that
-follow it.
+follow it, as ``sha_cm`` read them at 8dbd543. ``sha_cm`` now reads the nine
+holds of each conversion after a warm-up conversion
+(``doc/failures/sha-cm-warm-up.rst``), and ``make_plots.py`` plots the worst of
+them once a full run has been made.
 
 .. image:: plots/cm_loop_margin.png
 
