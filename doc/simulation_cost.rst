@@ -115,12 +115,17 @@ cores. "Before" is the deck at commit e385ff1. "After" is commit 7a7dda5 for
      - 2.2
      - codes 500, 11, 320, 191 at 0.5 V and 499, 12, 320, 191 at 1.5 and
        2.5 V, both times
+   * - ``adc_dc``
+     - vicm 1.5 V at ss, ff
+     -
+     - 2.5, 2.2
+     - code errors 0 and 4 LSB, as the full run at 8dbd543 gave
    * - ``wake``
      - both cases
      - 9.0
      - 3.0
-     - first code 4.051 us after release and no bad code, both times; 3.3
-       CPU-minutes at ss after
+     - first code 4.051 us after release and no bad code, both times; after,
+       3.3 CPU-minutes at ss and 3.2 at ff with the same figures
    * - ``sha_cm``
      - vicm 1.5 V
      - 2.5
@@ -166,5 +171,5 @@ instead of 5 to 9 us, and at about 1.2 times its earlier cost per run it takes
 about 53. ``sha_cm_ends`` and the detector fault, which now reruns that
 bench's row at each corner instead of the 15 runs of ``sha_cm``, add about 3
 each. This is an estimate of about 165 CPU-minutes for the whole CI on the
-schematic, not a measurement; the longest single run measured here is
-``sha_cm`` at ss, vicm 1.5 V, with 3.4 CPU-minutes.
+schematic, not a measurement. The longest single run measured here is
+``sha_cm`` at ss, vicm 1.5 V, with 3.4 CPU-minutes, against 15 allowed.
