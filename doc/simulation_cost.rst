@@ -147,7 +147,7 @@ cores. "Before" is the deck at commit e385ff1. "After" is commit 7a7dda5 for
      -
      - 0.8
      - 48.4 mV; 47.7 mV (1.1 CPU-minutes) at ss and 90.7 mV (0.9) at ff. With
-       the detector fault applied it reads 806 mV at tt.
+       the detector fault applied it reads 806, 1184 and 697 mV at tt, ss and ff.
    * - ``pd``
      - one run
      - 0.5
