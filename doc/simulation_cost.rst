@@ -78,11 +78,11 @@ taken more timepoints, not fewer.
 Accuracy
 --------
 
-The SHA's held differential output at the nine hold ends of the profiled
+The SHA's held differential output at the hold ends of the profiled
 conversion moved by 0.08 mV on the input hold between the first and the
 adopted setting. The difference doubles with each residue, as the MDAC's gain
-of two predicts, and reaches 24.8 mV on r(8), which is 0.2 mV referred to the
-input (0.05 LSB). All three settings gave code 499. The full ``adc_dc`` runs
+of two predicts, and reaches 24.6 mV on r(7), which is 0.2 mV referred to the
+input (0.05 LSB). Every setting gave code 499. The full ``adc_dc`` runs
 at tt gave the same codes before and after (table below).
 
 At 5 ns steps the trapezoidal rule leaves a step-to-step zigzag of up to 2.3 mV
