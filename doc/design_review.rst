@@ -138,10 +138,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        of the range and back, judged like the other conversions of their run.
        ``hold_err_mv`` averages the input over 10 ns ahead of the sample
        (``doc/failures/sha-cm-warm-up.rst``).
-     - ``sha_cm`` with the decks of commit 33ead44: 48.3 mV at the 0.5 V point
-       and 42.7 mV at the 1.5 V point at tt, 36.2 mV at the 1.5 V point at ss
-       and 90.7 mV at the 2.5 V point at ff, in 2.2 to 2.9 CPU-minutes a run
-       at tt and 3.4 at ss. The row is still open (``signoff/pending``).
+     - ``sha_cm`` with the decks of commit 33ead44: 48.3, 45.1, 42.7, 28.9
+       and 47.9 mV at tt for the 0.5 to 2.5 V points (the 2.5 V run's worst is
+       its jump to 0.5 V), 36.2 mV at the 1.5 V point at ss and 90.7 mV at the
+       2.5 V point at ff, in 2.2 to 3.5 CPU-minutes a run. The row is still
+       open (``signoff/pending``).
    * - V5
      - A CI run took 213 CPU-minutes. An ``adc_dc`` run took twice the
        timepoints per simulated microsecond of ``sha_cm``, and the detector

@@ -68,9 +68,10 @@ samples at tt. `signoff/pending` gives the reason for every open row, and
 `sha_output_cm` above was read by the earlier `sha_cm`, which judged the first
 hold of a transient started from the operating point. The bench now judges all
 holds of back-to-back conversions after a warm-up conversion
-(`doc/failures/sha-cm-warm-up.rst`). It reads 48.3 mV (vicm 0.5 V point) and
-42.7 mV (1.5 V) at tt, 36.2 mV (1.5 V) at ss and 90.7 mV (2.5 V) at ff with
-the decks of commit 33ead44; the other points were not rerun.
+(`doc/failures/sha-cm-warm-up.rst`). With the decks of commit 33ead44 it reads
+48.3, 45.1, 42.7, 28.9 and 47.9 mV at tt for the 0.5, 1.0, 1.5, 2.0 and 2.5 V
+points (the last from that run's jump to 0.5 V), 36.2 mV at ss (1.5 V point)
+and 90.7 mV at ff (2.5 V point); the other points were not rerun.
 
 At 8dbd543 one `adc_dc` run (four conversions) took 12 minutes of CPU alone
 and about 18 minutes at ss with eight runs sharing eight cores, and the whole
