@@ -184,6 +184,7 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - The d_cosim wrapper prints each code and the simulated time every
        microsecond into the run's log, and ``make convert`` follows that log
        and prints the CPU and wall time at the end.
-     - ``make convert``: codes 499, 12, 320 and 191, each printed as it came,
-       in 2.3 CPU-minutes and 2.4 minutes of wall time at tt with other runs
-       on the machine; the README gives the expected time.
+     - ``make setup convert`` in a fresh clone of commit 33482d8 with an empty
+       HOME: codes 499, 12, 320 and 191, each printed as it came, in 2.4
+       CPU-minutes and 2.5 minutes of wall time with other runs on the
+       machine; the README gives the expected time.
