@@ -19,3 +19,8 @@ conversion are read at the MDAC's sampling edge. A point at either end of the
 range adds a jump to the other end and back, as a multiplexed input makes.
 ``sha_cm_ends`` is the short form (0.5 V and then 2.5 V after the warm-up) that
 the detector fault is aimed at.
+
+The loops still move a little after the warm-up. At tt, 0.5 V, the input hold
+of the warm-up conversion reads +40.7 mV and that of the first judged one
++48.4 mV (``sha_cm_ends``), and in ``sha_cm`` at the 0.5 V point the input hold
+after the jump back from 2.5 V reads 1.6 mV less than before the jump.
