@@ -54,6 +54,10 @@ xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm sets the hold
 xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm, shorted in hold
 xmcs1 cmt1 rst_b cmd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcs2 cmt2 rst_b cmd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
+xmcda cmt1 rst cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
+xmcdb cmd1 rst cmd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
+xmcdc cmt2 rst cmt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
+xmcdd cmd2 rst cmd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
 xmpcr cr cr vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matches the sense load
 xmpcs cs cs vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sense load
 xmpcm cmo cs vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 ad=8.7 as=11.6 pd=30.58 ps=40.58 $ 6.7 times the sense current into a large diode, so the sink-gate pole stays high

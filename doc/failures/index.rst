@@ -26,4 +26,8 @@ Each note records one failure met while designing adc9, its cause and its fix.
    sha-cm-warm-up
    xspice-trtol
    hold-error-zigzag
+   cm-feedforward-miss
+   cmfb-sink-gate-pole
+   trim-pair-margin
+   ff-full-scale-gain
    tool-traps
