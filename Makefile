@@ -79,3 +79,13 @@ sweep-gm:
 .PHONY: cell-checks
 cell-checks:
 	$(PYTHON) benches/cell_checks.py
+
+# CM feed-forward DC sweep at ss, tt and ff (recorded in doc/ota_cm_dc.rst)
+.PHONY: cm-dc
+cm-dc:
+	for corner in ss tt ff; do \
+	  signoff sim signoff/ota.toml ota_cm_dc --corner $$corner --schematic --at probe=1 -j 1 --out build/cm-dc-$$corner || exit 1; \
+	done
+	$(PYTHON) benches/cm_dc_table.py build/cm-dc-ss/spec/ota_cm_dc/ss_probe_1.0 \
+	  build/cm-dc-tt/spec/ota_cm_dc/tt_probe_1.0 build/cm-dc-ff/spec/ota_cm_dc/ff_probe_1.0 > build/ota_cm_dc.rst
+	mv build/ota_cm_dc.rst doc/ota_cm_dc.rst

@@ -4,8 +4,9 @@ CM feed-forward miss at the ends of the input CM range
 In the SHA's hold of the input, the OTA's input CM sits anywhere from 0.5 to
 2.5 V. At ff and an ADC input CM of 2.5 V the output CM was 256 mV high at the
 start of the input hold and 108 mV at its end. A DC sweep of the landed OTA
-(``benches/ota_cm_dc.sp``) put the hold-phase error that the feed-forward
-leaves at 47 mV at ss, 76 mV at tt and 127 mV at ff.
+(a first version of ``benches/ota_cm_dc.sp``, on the OTA of commit e385ff1,
+with the sense divider taken as 0.87) put the hold-phase error that the
+feed-forward leaves at 47 mV at ss, 76 mV at tt and 127 mV at ff.
 
 Cause: three things added up. The sinks had to carry from I_T/2 to 3 I_T/2,
 so every percent of feed-forward error was 3 to 8 uA. The CMFB pair's sources
@@ -25,4 +26,5 @@ degeneration is shorted in hold down to a third (15 of 45 kohm), because the
 hold-phase CM load is about three times the reset load. The sink reference
 diode sits behind a wide cascode, so its drain follows the sinks' drain at
 every sink current. The error fell to 7.2, 12.1 and 16.4 mV at ss, tt and ff
-(``ota_cm_dc`` at commit 03c1d5d, limit 24 mV).
+(``doc/ota_cm_dc.rst``, limit 24 mV), and ``sha_cm`` now reads 24.3 mV at
+worst, at ff.
