@@ -76,3 +76,15 @@ def worst(values):
     if values.size == 0:
         raise DataError("no value to pick from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def step_gain_db(vid1, vod1, vid2, vod2):
+    """Gain in dB from two DC points: the output step over the input step."""
+    step_in = vid1 - vid2
+    step_out = vod1 - vod2
+    if step_in == 0 or step_out == 0:
+        raise DataError("a step with no input or no output change has no gain")
+    gain = step_out / step_in
+    if gain <= 0:
+        raise DataError("the output moved against the input")
+    return float(20 * np.log10(gain))

@@ -110,3 +110,14 @@ def test_post_script_prints_the_worst_error(tmp_path):
 
 def test_post_script_fails_without_a_record(tmp_path):
     assert run_post(tmp_path).returncode != 0
+
+
+def test_step_gain_reads_a_known_gain_and_refuses_a_flat_or_inverted_step():
+    from measure.cmff import step_gain_db
+    assert step_gain_db(1e-6, 0.01, -1e-6, -0.01) == pytest.approx(80.0, abs=1e-9)
+    assert step_gain_db(-1e-6, -0.01, 1e-6, 0.01) == pytest.approx(80.0, abs=1e-9)
+    assert step_gain_db(2e-6, 0.01, -2e-6, -0.01) == pytest.approx(80.0 - 6.0206, abs=1e-3)
+    with pytest.raises(DataError):
+        step_gain_db(1e-6, 0.01, 1e-6, -0.01)
+    with pytest.raises(DataError):
+        step_gain_db(1e-6, -0.01, -1e-6, 0.01)
