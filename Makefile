@@ -89,3 +89,8 @@ cm-dc:
 	$(PYTHON) benches/cm_dc_table.py build/cm-dc-ss/spec/ota_cm_dc/ss_probe_1.0 \
 	  build/cm-dc-tt/spec/ota_cm_dc/tt_probe_1.0 build/cm-dc-ff/spec/ota_cm_dc/ff_probe_1.0 > build/ota_cm_dc.rst
 	mv build/ota_cm_dc.rst doc/ota_cm_dc.rst
+
+# each block's shortest bench at the crossings of the specification's ranges (recorded in doc/crossings.rst)
+.PHONY: crossings
+crossings: rtl
+	$(PYTHON) benches/cell_checks.py crossings

@@ -1,4 +1,4 @@
-"""Run the cell benches at every corner and record their figures in doc/cell_checks.rst."""
+"""Run benches at a list of corners and record their figures in doc/: the cell checks and the crossings."""
 import math
 import re
 import subprocess
@@ -15,6 +15,22 @@ BENCHES = {
 CORNERS = ["tt", "ss", "ff"]
 OUT = ROOT / "build" / "cell-checks"
 DOC = ROOT / "doc" / "cell_checks.rst"
+
+# each block's shortest bench, with the configuration that holds it
+CROSSING_BENCHES = {
+    "bias_start": ("signoff/crossings/adc.toml", "bias generator start-up by supply ramp and by PD release"),
+    "ota_gain": ("signoff/crossings/ota.toml", "OTA DC gain in hold at rest and at full scale"),
+    "ota_cm_dc": ("signoff/crossings/ota.toml", "OTA CM feed-forward error in hold, DC"),
+    "sha_cm_ends": ("signoff/crossings/adc.toml", "SHA output CM in conversions at input CM 0.5 V, then 2.5 V"),
+    "mdac_settle": ("signoff/crossings/adc.toml", "MDAC residue settling after a 2 V step"),
+    "comp_check": ("signoff/crossings/adc.toml", BENCHES["comp_check"]),
+    "lvlshift_delay": ("signoff/crossings/adc.toml", BENCHES["lvlshift_delay"]),
+    "clkgen_check": ("signoff/crossings/adc.toml", BENCHES["clkgen_check"]),
+    "swdrv_check": ("signoff/crossings/adc.toml", BENCHES["swdrv_check"]),
+    "enables": ("signoff/crossings/adc.toml", "whole converter: each enable's setup to the latch that holds it, "
+                "and input against residue switch overlap"),
+}
+CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_low", "ss_cold_r5", "ss_passive_low", "ff_passive_high"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 COUNTS = ("decision_errors", "errors")
 FLAGS = ("pd_ok", "pd_powerup_ok", "pd_vddd_loss_ok")
@@ -28,11 +44,17 @@ def commit():
     return head + ("-dirty" if status.strip() else "")
 
 
-def judge(log, returncode):
-    """Figures of one run and the reasons it failed."""
+def judge(log, returncode, output=""):
+    """Figures of one run and the reasons it failed.
+
+    output is what signoff sim printed; a row it reports as missed fails the run.
+    """
     figures, failures = {}, []
     if returncode != 0:
         failures.append(f"signoff sim exited with {returncode}")
+    for line in output.splitlines():
+        if line.startswith("row ") and ", missed" in line:
+            failures.append(line.strip())
     if log is None:
         return figures, failures + ["no run.log"]
     for line in log.splitlines():
@@ -59,49 +81,52 @@ def judge(log, returncode):
     return figures, failures
 
 
-def run_bench(bench):
-    """Start one signoff sim per corner, three at a time, and judge each run."""
+def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
+    """Start one signoff sim per corner, all at once, and judge each run."""
     processes = {}
-    for corner in CORNERS:
-        out = OUT / f"{bench}-{corner}"
-        command = ["signoff", "sim", "signoff/adc.toml", bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for corner in corners:
+        out = out_root / f"{bench}-{corner}"
+        command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
         processes[corner] = (subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
                                               stderr=subprocess.STDOUT, text=True), out)
     results = {}
     for corner, (process, out) in processes.items():
-        process.communicate()
+        output, _ = process.communicate()
         logs = sorted(out.glob(f"spec/{bench}/*/run.log"))
         log = logs[0].read_text(errors="replace") if len(logs) == 1 else None
-        results[corner] = judge(log, process.returncode)
+        posts = sorted(out.glob(f"spec/{bench}/*/post.log"))
+        if log is not None and len(posts) == 1:
+            log += posts[0].read_text(errors="replace")
+        results[corner] = judge(log, process.returncode, output)
         state = "failed" if results[corner][1] else "passed"
         print(f"{bench} at {corner}: {state}", flush=True)
     return results
 
 
-def table(bench, results):
+def table(bench, results, about, corners=CORNERS):
     names = []
-    for corner in CORNERS:
+    for corner in corners:
         for name in results[corner][0]:
             if name not in names:
                 names.append(name)
-    lines = [bench, "-" * len(bench), "", BENCHES[bench][0].upper() + BENCHES[bench][1:] + ".", "",
+    lines = [bench, "-" * len(bench), "", about[0].upper() + about[1:] + ".", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
-    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += [f"     - {corner}" for corner in corners]
     for name in names:
         lines.append(f"   * - ``{name}``")
-        lines += [f"     - {results[corner][0].get(name, 'missing')}" for corner in CORNERS]
+        lines += [f"     - {results[corner][0].get(name, 'missing')}" for corner in corners]
     lines.append("")
-    for corner in CORNERS:
+    for corner in corners:
         failures = results[corner][1]
         if failures:
             lines.append(f"Failed at {corner}: " + "; ".join(failures) + ".")
             lines.append("")
-    if not any(results[corner][1] for corner in CORNERS):
+    if not any(results[corner][1] for corner in corners):
         lines += ["Passed at every corner.", ""]
     return lines
 
 
-def main():
+def cell_checks():
     revision = commit()
     print(f"cell checks at {revision}", flush=True)
     all_results = {bench: run_bench(bench) for bench in BENCHES}
@@ -112,11 +137,49 @@ def main():
              "with an error, prints an error or mismatch line, prints no figure, counts a wrong",
              "decision or output, or reports a state check other than 1.", ""]
     for bench, results in all_results.items():
-        lines += table(bench, results)
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
-    failed = [f"{b} at {c}" for b, r in all_results.items() for c in CORNERS if r[c][1]]
-    print(f"wrote {DOC.relative_to(ROOT)}; failed: {', '.join(failed) if failed else 'none'}")
+        lines += table(bench, results, BENCHES[bench])
+    return finish(DOC, lines, all_results, CORNERS)
+
+
+def crossings():
+    revision = commit()
+    print(f"crossings at {revision}", flush=True)
+    out = ROOT / "build" / "crossings"
+    all_results = {bench: run_bench(bench, config, CROSSINGS, out)
+                   for bench, (config, _) in CROSSING_BENCHES.items()}
+    lines = ["Crossings", "=========", "",
+             ".. Generated by make crossings (benches/cell_checks.py). Do not edit by hand.", "",
+             f"These figures come from ``make crossings`` at commit {revision}, on the schematic.",
+             "Each block's shortest bench runs through ``signoff sim`` at the crossings of the",
+             "specification's ranges that ``signoff/crossings/adc.toml`` adds to the corners:",
+             "", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Process",
+             "     - VDDA (V)", "     - VDDD (V)", "     - Temperature (C)", "     - Resistors and capacitors"]
+    for row in (("ss_hot", "ss", "3.0", "1.62", "105", "high"), ("ff_cold", "ff", "3.6", "1.98", "-40", "low"),
+                ("ff_hot_low", "ff", "3.0", "1.62", "105", "low"), ("ss_cold_r5", "ss", "3.6", "1.62", "-40", "high"),
+                ("ss_passive_low", "ss", "3.0", "1.62", "-40", "low"),
+                ("ff_passive_high", "ff", "3.6", "1.98", "105", "high")):
+        lines.append(f"   * - ``{row[0]}``")
+        lines += [f"     - {x}" for x in row[1:]]
+    lines += ["", "A run fails as a cell check does, and also when a row of the specification that",
+              "its bench carries is missed at the crossing.", ""]
+    for bench, results in all_results.items():
+        lines += table(bench, results, CROSSING_BENCHES[bench][1], CROSSINGS)
+    return finish(ROOT / "doc" / "crossings.rst", lines, all_results, CROSSINGS)
+
+
+def finish(doc, lines, all_results, corners):
+    doc.write_text("\n".join(lines).rstrip() + "\n")
+    failed = [f"{b} at {c}" for b, r in all_results.items() for c in corners if r[c][1]]
+    print(f"wrote {doc.relative_to(ROOT)}; failed: {', '.join(failed) if failed else 'none'}")
     return 1 if failed else 0
+
+
+def main():
+    if sys.argv[1:] == ["crossings"]:
+        return crossings()
+    if sys.argv[1:]:
+        raise SystemExit("usage: cell_checks.py [crossings]")
+    return cell_checks()
 
 
 if __name__ == "__main__":

@@ -4,8 +4,10 @@ Design review findings
 The plan of adc9 was reviewed before design work by breaking it with concrete
 cases at the worst corner. This table keeps each finding, its fix and the bench,
 test or run that shows the fault gone. Rows R1 to R10 come from the first review
-of the plan, rows S1 and S2 from a second reading of it, and rows V1 and V5
-to V8 from the review of the first landed design. A run named in the
+of the plan, rows S1 and S2 from a second reading of it, rows V1 to V8 from the
+review of the first landed design, and rows C1 to C5 from the review of the
+changed CM control, which read only the specification and the changed plan
+before the change was built. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -143,6 +145,45 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        its jump to 0.5 V), 36.2 mV at the 1.5 V point at ss and 90.7 mV at the
        2.5 V point at ff, in 2.2 to 3.5 CPU-minutes a run. The row is still
        open (``signoff/pending``).
+   * - V2
+     - At ff, vicm 2.5 V, the output CM was +256 mV at the start of the input
+       hold and +108 mV at its end. The detector's feed-forward missed the
+       sinks by about 30 uA and the 0.3 mS CMFB turned that into 100 mV.
+     - critical
+     - The folding sources are half fixed and half steered by a copy of the
+       tail switch's current, so the sinks swing over half the old range. Each
+       detector current reaches the CMFB tail through one mirror. The CMFB
+       degeneration drops from 45 to 15 kohm in hold, where the CM load is
+       about three times the reset load, with half-size dummies on its
+       switches. The trim loop acts through a pair of its own
+       (``doc/failures/cm-feedforward-miss.rst``).
+     - ``make cm-dc`` (``doc/ota_cm_dc.rst``, commit aedcdad): 7.2, 12.1 and
+       16.4 mV at ss, tt and ff against 24 mV, also the row
+       ``cm_feedforward_error`` of ``signoff/ota.toml``. ``sha_cm`` at ff,
+       2.5 V point (2.25 to 2.5 V and the jump): {SHA_FF25}.
+   * - V3
+     - The OTA's DC gain in hold fell to 52 to 54 dB at ff, which gave 5 to
+       9 mV of hold error and 3 to 4 LSB on ``convert_corners``.
+     - critical
+     - The cascode branch now carries I_T/2 at every input CM and the sinks at
+       most I_T, so the NMOS cascodes are 240 by 3 um and the sinks 150 by
+       2.5 um. A wider cascode-bias diode splits the headroom at a 1.0 V output
+       between sink and cascode (``doc/failures/ff-full-scale-gain.rst``).
+     - ``ota_gain`` (rows ``ota_dc_gain`` and the stretch row
+       ``ota_dc_gain_full_scale`` of ``signoff/ota.toml``, commit aedcdad):
+       72.9 dB or more at rest at every corner; with a full-scale output
+       62.6 dB at ff and an input CM of 0.5 V, 69.9 dB or more elsewhere.
+       ``adc_dc`` at ff: {ADC_FF}.
+   * - V4
+     - ``ota_offset_sigma`` was 3.14 mV at vicm 0.5 V, where the 80 by 2 um
+       sinks carried 450 uA.
+     - major
+     - The sinks carry at most 300 uA at tt now, and are 150 by 2.5 um
+       (375 um2).
+     - ``signoff sim signoff/ota.toml ota_offset`` on the schematic (commit
+       c9e0217): 2.30, 1.44 and 1.67 mV at vicm 0.5, 1.5 and 2.5 V, under the
+       2.45 mV that the drawn core must start from. The row is judged on the
+       extracted core, which is not drawn yet (``signoff/pending``).
    * - V5
      - A CI run took 213 CPU-minutes. An ``adc_dc`` run took twice the
        timepoints per simulated microsecond of ``sha_cm``, and the detector
@@ -188,3 +229,50 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        HOME: codes 499, 12, 320 and 191, each printed as it came, in 2.4
        CPU-minutes and 2.5 minutes of wall time with other runs on the
        machine; the README gives the expected time.
+
+   * - C1
+     - At ff and an OTA input CM of 0.5 V, one output at 1.0 V leaves the sink
+       (540 uA) and the NMOS cascode 1.0 V. With the sizes first planned the
+       stack needed 0.95 to 1.34 V, and the gain on that side fell to about
+       47 dB.
+     - critical
+     - Sinks of W/L 60 (150 by 2.5 um) and cascodes of 240 by 3 um, and the
+       gain is checked with the outputs at 1.0 and 2.0 V as well as at rest.
+     - ``ota_gain`` as in V3: the full-scale gain at ff and 0.5 V stays at
+       62.6 dB, short of the 69 dB aim; the stretch row prints it.
+   * - C2
+     - With the CM transconductance switched, a trim correction applied
+       through the CMFB pair's reference gate gives different currents in
+       reset and in hold, so one trim value cannot null both. The hold error
+       grows to about 0.4 times the untrimmed miss over the reset
+       transconductance, 7 to 18 mV at ff.
+     - major
+     - The trim loop drives a separate, degenerated pair on the same loads,
+       whose correction current is the same in both phases
+       (``doc/failures/trim-pair-margin.rst``).
+     - ``sha_cm`` at ff: the residue holds sit at +5 to +6 mV through the hold
+       and read -3 to -5 mV at the MDAC's sampling edge, where the
+       comparators latch and kick the SHA's outputs.
+   * - C3
+     - A steered source with a full-size reference branch adds I_Tn to the
+       supply current at an input CM of 1.5 V, about 2 mW for the two OTAs,
+       past the power budget's margin.
+     - major
+     - The reference branch carries a quarter of I_Tn and each steered source
+       mirrors it two to one.
+     - ``power`` at tt: {POWER}.
+   * - C4
+     - Longer NMOS cascodes lower the fold node's pole on the PMOS-pair side,
+       which could take the differential margin in the SHA's input hold below
+       the 65 degree target.
+     - minor
+     - None needed: the margin was measured before the lengths were fixed.
+     - ``sha_loop`` and ``mdac_loop``: {DM}.
+   * - C5
+     - In hold the sense node and the summing nodes see only capacitors and
+       gates, so an operating point of a hold-phase ac bench has no DC
+       solution for them.
+     - minor
+     - None needed: the loop benches already give those nodes 1 Gohm to the
+       outputs and 1 GH to their DC feedback, which act below 2 kHz.
+     - ``sha_loop`` and ``mdac_loop`` as defined.

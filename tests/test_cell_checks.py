@@ -32,3 +32,10 @@ def test_judge_fails_a_missing_log_and_a_garbled_figure():
     assert judge("nothing here\n", 0)[1]
     assert judge(LOG.replace("0.12", "nan0.1x"), 0)[1]
     assert judge(LOG.replace("0.12", "nan"), 0)[1]
+
+
+def test_judge_fails_a_row_that_signoff_reports_missed():
+    output = "row mdac_settling, missed on the schematic: 81.2 ns (at most 70) at ss_hot\n"
+    _, failures = judge(LOG, 0, output)
+    assert len(failures) == 1 and "mdac_settling" in failures[0]
+    assert judge(LOG, 0, "row mdac_settling, met on the schematic: 33.1 ns\n")[1] == []
