@@ -20,11 +20,17 @@ sha_output_cm (at most 30 mV)
    widened two times. Full run at commit 8dbd543: 29.7 to 97.1 mV over every
    at point and corner, 10 to 15 mV near an ADC input CM of 1.5 V.
 
-What limits it: the detector follows the tail split to within about 5 percent
-at the ends of the input CM range, and the CMFB transconductance that keeps
-49 to 52 degrees of margin in the reset configuration turns that into 30 to
-60 mV. A CMFB with more transconductance needs a larger output floor
-capacitor, which the settling and power budgets must then carry.
+What limited it: the detector followed the tail split to within about 5
+percent at the ends of the input CM range, and the CMFB transconductance that
+kept 49 to 52 degrees of margin in the reset configuration turned that into
+30 to 60 mV.
+
+4. Steered folding sources, each detector current through one mirror, the
+   CMFB degeneration shorted from 45 to 15 kohm in hold with dummies on its
+   switches, and the trim loop on a pair of its own
+   (``doc/failures/cm-feedforward-miss.rst``). ``sha_cm``, rebuilt to judge
+   every hold after a 2 us warm-up: 24.3 mV at worst (ff, vicm 2.5 V), 18.1 mV
+   at tt and 10.7 mV at ss, in the full run at commit c9e0217. The row is met.
 
 ota_offset_sigma (at most 3 mV)
 -------------------------------
@@ -38,9 +44,14 @@ ota_offset_sigma (at most 3 mV)
    cascodes saturated from 0.6 to 1.8 times the bias current. Full run at
    commit 8dbd543: 3.14 mV at 0.5 V, 1.88 mV at 1.5 V, 2.11 mV at 2.5 V (sample sigma, as signoff takes it).
 
-What limits it: with the PMOS pair active the sinks carry the full 450 uA, so
-their transconductance is close to that of the input pair. A cascode bias that
-tracks the sink's overdrive would allow the 40 by 2 um sinks at every corner.
+What limited it: with the PMOS pair active the sinks carried the full 450 uA,
+so their transconductance was close to that of the input pair.
+
+4. With the steered folding sources the sinks carry at most 300 uA at tt, and
+   are 150 by 2.5 um. ``signoff sim signoff/ota.toml ota_offset`` on the
+   schematic at commit c9e0217: 2.30, 1.44 and 1.67 mV at vicm 0.5, 1.5 and
+   2.5 V. The row is met on the schematic; it is judged on the extracted core,
+   which is not drawn yet.
 
 convert_corners (at most 1 LSB)
 -------------------------------
@@ -50,3 +61,7 @@ convert_corners (at most 1 LSB)
    gain error of about 1.6 percent: the SHA holds 5 to 9 mV short at
    0.95 V and the MDAC residue ends 0.7 percent low (``mdac_settle``), with the
    OTA's loop gain at 52 to 54 dB there.
+2. The CM redesign halved the sink current range, the NMOS cascodes became
+   240 by 3 um and the cascode bias was split for a 1.0 V output. OTA DC gain
+   at rest 72.9 dB or more at every corner (``ota_gain``). Full run at commit
+   c9e0217: 0 LSB at ff and ss, 1 LSB at tt (vicm 0.5 V). The row is met.

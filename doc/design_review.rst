@@ -160,7 +160,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``make cm-dc`` (``doc/ota_cm_dc.rst``, commit aedcdad): 7.2, 12.1 and
        16.4 mV at ss, tt and ff against 24 mV, also the row
        ``cm_feedforward_error`` of ``signoff/ota.toml``. ``sha_cm`` at ff,
-       2.5 V point (2.25 to 2.5 V and the jump): {SHA_FF25}.
+       2.5 V point (2.25 to 2.5 V and the jump): 24.3 mV, and 24.3 mV at worst
+       over every point and corner (full ``signoff run`` at commit c9e0217).
    * - V3
      - The OTA's DC gain in hold fell to 52 to 54 dB at ff, which gave 5 to
        9 mV of hold error and 3 to 4 LSB on ``convert_corners``.
@@ -173,7 +174,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``ota_dc_gain_full_scale`` of ``signoff/ota.toml``, commit aedcdad):
        72.9 dB or more at rest at every corner; with a full-scale output
        62.6 dB at ff and an input CM of 0.5 V, 69.9 dB or more elsewhere.
-       ``adc_dc`` at ff: {ADC_FF}.
+       ``adc_dc`` at ff: codes 499, 12, 320 and 191 at every vicm, 0 LSB;
+       ``sha_cm`` hold error at the +-0.95 V levels 2.15 mV at worst, at ff
+       (full run at commit c9e0217).
    * - V4
      - ``ota_offset_sigma`` was 3.14 mV at vicm 0.5 V, where the 80 by 2 um
        sinks carried 450 uA.
@@ -260,14 +263,17 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - major
      - The reference branch carries a quarter of I_Tn and each steered source
        mirrors it two to one.
-     - ``power`` at tt: {POWER}.
+     - ``power`` at tt: 8.17 mW (full run at commit c9e0217), against 8.10 mW
+       before the change.
    * - C4
      - Longer NMOS cascodes lower the fold node's pole on the PMOS-pair side,
        which could take the differential margin in the SHA's input hold below
        the 65 degree target.
      - minor
      - None needed: the margin was measured before the lengths were fixed.
-     - ``sha_loop`` and ``mdac_loop``: {DM}.
+     - ``sha_loop`` and ``mdac_loop`` (full run at commit c9e0217): differential
+       margins 75.2 degrees or more in the SHA and 76.5 in the MDAC; CM margins
+       60.7 and 56.3 degrees or more with both breaks, hold and reset.
    * - C5
      - In hold the sense node and the summing nodes see only capacitors and
        gates, so an operating point of a hold-phase ac bench has no DC

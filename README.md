@@ -30,30 +30,36 @@ design failure met.
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` at commit 8dbd543 (the design as
-it stands), all on the schematic with estimated wiring and the bias generator's
-own current; none is from the model or an extracted layout yet. Worst over the
-corners tt, ss and ff and over each row's `at` points.
+Figures from `signoff run signoff/adc.toml` at commit c9e0217 (18 minutes on
+eight cores, 114 CPU-minutes including the planted fault's rerun), all on the
+schematic with estimated wiring and the bias generator's own current; none is
+from the model or an extracted layout yet. Worst over the corners tt, ss and ff
+and over each row's `at` points. The OTA's own rows come from
+`signoff run signoff/ota.toml` at commit aedcdad on the schematic, since the
+core is not drawn yet.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 97.1 mV | 67.1 | 46.3 | 97.1 | open |
-| sha_cm_loop_pm | ≥ 45° | 50.3° | 51.0 | 51.3 | 50.3 | met |
-| sha_dm_loop_pm | ≥ 45° | 81.3° | 81.6 | 83.7 | 81.3 | met |
-| mdac_cm_loop_pm | ≥ 45° | 49.4° | 51.0 | 51.3 | 49.4 | met |
-| mdac_dm_loop_pm | ≥ 45° | 81.8° | 82.2 | 83.6 | 81.8 | met |
-| mdac_settling | ≤ 70 ns | 33.1 ns | 24.6 | 33.1 | 18.7 | met |
+| sha_output_cm | ≤ 30 mV | 24.3 mV | 18.1 | 10.7 | 24.3 | met |
+| sha_output_cm_ends (own row) | ≤ 30 mV | 24.3 mV | 17.8 | 10.1 | 24.3 | met |
+| sha_cm_loop_pm | ≥ 45° | 60.7° | 64.2 | 64.9 | 60.7 | met |
+| sha_dm_loop_pm | ≥ 45° | 75.2° | 75.9 | 78.1 | 75.2 | met |
+| mdac_cm_loop_pm | ≥ 45° | 56.3° | 60.3 | 63.0 | 56.3 | met |
+| mdac_dm_loop_pm | ≥ 45° | 76.5° | 77.3 | 79.0 | 76.5 | met |
+| mdac_settling | ≤ 70 ns | 32.6 ns | 23.2 | 32.6 | 18.6 | met |
 | convert_typical | ≤ 1 LSB | 1 LSB | 1 | | | met |
-| convert_corners | ≤ 1 LSB | 4 LSB | 1 | 0 | 4 | open |
-| ota_offset_sigma | ≤ 3 mV | 3.14 mV | 3.14 | | | open |
+| convert_corners | ≤ 1 LSB | 1 LSB | 1 | 0 | 0 | met |
 | bias_startup | ≤ 1.5 µs | 0.60 µs | 0.54 | 0.60 | 0.46 | met |
 | wake_first_code | ≤ 5 µs | 4.05 µs | 4.05 | 4.05 | 4.05 | met |
 | wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met |
-| supply_power | ≤ 14 mW | 8.10 mW | 8.10 | | | met |
-| powerdown_current | reported | 12.4 µA | 10.1 | 8.4 | 12.4 | stretch |
-| sha_output_cm_tight | ≤ 10 mV | 97.1 mV | | | | stretch, missed |
-| sha_output_cm_ends | ≤ 30 mV | 90.7 mV | 48.4 | 47.7 | 90.7 | open (own row, from `sha_cm_ends` with the decks of commit 33ead44) |
-| logic_reset | 0 outputs | 0 | 0 | | | met (from `signoff sim signoff/adc.toml logic`) |
+| supply_power | ≤ 14 mW | 8.17 mW | 8.17 | | | met |
+| powerdown_current | reported | 12.2 µA | 9.9 | 8.3 | 12.2 | stretch |
+| sha_output_cm_tight | ≤ 10 mV | 24.3 mV | 18.1 | 10.7 | 24.3 | stretch, missed |
+| logic_reset | 0 outputs | 0 | 0 | | | met |
+| ota_offset_sigma | ≤ 3 mV | 2.30 mV | 2.30 | | | met on the schematic; judged on the drawn core, not drawn yet |
+| ota_dc_gain (own row) | ≥ 69 dB | 72.9 dB | 78.3 | 80.6 | 72.9 | met on the schematic; as above |
+| cm_feedforward_error (own row) | ≤ 24 mV | 16.4 mV | 12.1 | 7.2 | 16.4 | met on the schematic; as above |
+| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 62.6 dB | 73.9 | 76.7 | 62.6 | stretch, missed at ff |
 | model_sndr, model_agreement, logic_bench, flow_* | | | | | | not built |
 | model_dnl_mismatch, core_area | | | | | | stretch, not built |
 
@@ -63,24 +69,15 @@ in the figure. The power-down current is taken with CLK running; with CLK
 stopped it is 0.001 to 0.063 µA, and `doc/powerdown_current.rst` shows that
 the rest is the clock path. The offset is the sigma of 30 fixed-seed mismatch
 samples at tt. `signoff/pending` gives the reason for every open row, and
-`doc/attempts.rst` the attempts made on them.
+`doc/attempts.rst` the attempts made on them. `doc/crossings.rst` records each
+block's shortest bench at the crossings of the specification's ranges
+(`make crossings`).
 
-`sha_output_cm` above was read by the earlier `sha_cm`, which judged the first
-hold of a transient started from the operating point. The bench now judges all
-holds of back-to-back conversions after a warm-up conversion
-(`doc/failures/sha-cm-warm-up.rst`). With the decks of commit 33ead44 it reads
-48.3, 45.1, 42.7, 28.9 and 47.9 mV at tt for the 0.5, 1.0, 1.5, 2.0 and 2.5 V
-points (the last from that run's jump to 0.5 V), 36.2 mV at ss (1.5 V point)
-and 90.7 mV at ff (2.5 V point); the other points were not rerun.
-
-At 8dbd543 one `adc_dc` run (four conversions) took 12 minutes of CPU alone
-and about 18 minutes at ss with eight runs sharing eight cores, and the whole
-run took 82 minutes on eight cores. The whole-converter benches now restore
-ngspice's trtol, which XSPICE devices cut to 1, and take steps of at most 5 ns
-between clock edges. Measured at tt with three runs sharing the machine, an
-`adc_dc` run takes 2.2 CPU-minutes instead of 6.7 with the same codes, and a
-`wake` run 3.0 instead of 9.0 (3.3 at ss). `doc/simulation_cost.rst` has the
-profile and a table for each bench.
+The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
+to 1, and take steps of at most 5 ns between clock edges. An `adc_dc` run
+takes about 2.2 CPU-minutes at tt instead of 6.7 with the same codes, and a
+`wake` run 3.0 instead of 9.0. `doc/simulation_cost.rst` has the profile and a
+table for each bench.
 
 ## Sign-off
 
