@@ -109,8 +109,14 @@ Run the tests (measurement code and the sequencer's testbenches):
 `doc/ota_gm_sweep.rst`, and `make cell-checks` runs the comparator, level
 shifter, clock generator and switch driver benches at tt, ss and ff and
 records their figures and failures in `doc/cell_checks.rst` (about 7
-CPU-minutes, three runs at a time). `signoff sim signoff/adc.toml BENCH --corner tt` runs
-one bench at one corner while you design.
+CPU-minutes, three runs at a time). `make cm-dc` records the OTA's CM
+feed-forward error against input CM at ss, tt and ff in `doc/ota_cm_dc.rst`
+(seconds), and `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges (`signoff/crossings/`) and records
+them in `doc/crossings.rst`, failures too (about 40 CPU-minutes, six runs at a
+time). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
+corner while you design; `signoff/ota.toml` holds the OTA core's own benches
+and rows.
 
 ## Tools
 
