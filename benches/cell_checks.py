@@ -44,6 +44,11 @@ def commit():
     return head + ("-dirty" if status.strip() else "")
 
 
+def missed_rows(output):
+    """The rows that signoff sim's output reports as missed."""
+    return [line.strip() for line in output.splitlines() if line.startswith("row ") and ", missed" in line]
+
+
 def judge(log, returncode, output=""):
     """Figures of one run and the reasons it failed.
 
@@ -52,9 +57,7 @@ def judge(log, returncode, output=""):
     figures, failures = {}, []
     if returncode != 0:
         failures.append(f"signoff sim exited with {returncode}")
-    for line in output.splitlines():
-        if line.startswith("row ") and ", missed" in line:
-            failures.append(line.strip())
+    failures += missed_rows(output)
     if log is None:
         return figures, failures + ["no run.log"]
     for line in log.splitlines():
@@ -81,6 +84,13 @@ def judge(log, returncode, output=""):
     return figures, failures
 
 
+def read_logs(folder):
+    """A run's simulator log followed by its post script's log, if it has one."""
+    text = (folder / "run.log").read_text(errors="replace")
+    post = folder / "post.log"
+    return text + post.read_text(errors="replace") if post.exists() else text
+
+
 def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
     """Start one signoff sim per corner, all at once, and judge each run."""
     processes = {}
@@ -92,12 +102,19 @@ def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
     results = {}
     for corner, (process, out) in processes.items():
         output, _ = process.communicate()
-        logs = sorted(out.glob(f"spec/{bench}/*/run.log"))
-        log = logs[0].read_text(errors="replace") if len(logs) == 1 else None
-        posts = sorted(out.glob(f"spec/{bench}/*/post.log"))
-        if log is not None and len(posts) == 1:
-            log += posts[0].read_text(errors="replace")
-        results[corner] = judge(log, process.returncode, output)
+        folders = sorted(path.parent for path in out.glob(f"spec/{bench}/*/run.log"))
+        if len(folders) <= 1:
+            results[corner] = judge(read_logs(folders[0]) if folders else None, process.returncode, output)
+        else:
+            # one run for each at-point: name its figures after the point
+            figures, failures = {}, []
+            for folder in folders:
+                point = folder.name[len(corner) + 1:]
+                found, missed = judge(read_logs(folder), process.returncode, "")
+                figures.update({f"{name} ({point})": value for name, value in found.items()})
+                failures += [f"{point}: {reason}" for reason in missed]
+            failures += missed_rows(output)
+            results[corner] = (figures, list(dict.fromkeys(failures)))
         state = "failed" if results[corner][1] else "passed"
         print(f"{bench} at {corner}: {state}", flush=True)
     return results
