@@ -1,0 +1,441 @@
+# OTA core layout
+
+set gds_path [file join [pwd] build gds ota.gds]
+file mkdir [file dirname $gds_path]
+
+drc off
+units internal
+snap internal
+load ota
+cellname rename [cellname list self] ota
+
+# drawing helpers, in um
+proc i {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc cut1 {x y} {
+    square m1 $x $y 0.32
+    square via1 $x $y 0.26
+    square m2 $x $y 0.32
+}
+
+proc cut2 {x y} {
+    square m2 $x $y 0.4
+    square via2 $x $y 0.3
+    square m3 $x $y 0.4
+}
+
+proc cut3 {x y} {
+    square m3 $x $y 0.5
+    square via3 $x $y 0.4
+    square m4 $x $y 0.5
+}
+
+proc tapcut {x y} {
+    square viali $x $y 0.17
+    cut1 $x $y
+}
+
+# finger lists
+proc repeat {count args} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result {*}$args
+    }
+    return $result
+}
+
+# Each unit is two fingers around one drain column, with the source
+# column shared between units. Dummies are fingers with every terminal
+# on the source net, which LVS drops.
+proc pairs {source units {dummies 0}} {
+    set gates {}
+    set columns [list $source]
+    foreach {gate drain} $units {
+        lappend gates $gate $gate
+        lappend columns $drain $source
+    }
+    if {$dummies} {
+        set gates [list $source {*}$gates $source]
+        set columns [list $source {*}$columns $source]
+    }
+    return [list $gates $columns]
+}
+
+proc mos {type name w l fingers body} {
+    lassign $fingers gates columns
+    return [list mos $type $name $w $l $gates $columns $body]
+}
+
+proc res {name l tops bottoms} {
+    return [list res $name $l $tops $bottoms vss]
+}
+
+proc cap {name side top bottom} {
+    return [list cap $name $side $top $bottom]
+}
+
+# group extents: half width and half height
+proc extent {group} {
+    switch [lindex $group 0] {
+        mos {
+            lassign $group kind type name w l gates
+            set xend [expr {[llength $gates] * ($l + 0.29) / 2.0}]
+            return [list [expr {$xend + 1.2}] [expr {$w / 2.0 + 1.35}]]
+        }
+        res {
+            lassign $group kind name l tops
+            return [list [expr {[llength $tops] * 0.415 + 0.6}] [expr {$l / 2.0 + 3.0}]]
+        }
+        cap {
+            lassign $group kind name side
+            return [list [expr {$side / 2.0 + 1.2}] [expr {$side / 2.0 + 2.2}]]
+        }
+    }
+}
+
+# nets reached from above and from below
+proc sides {group} {
+    switch [lindex $group 0] {
+        mos {
+            lassign $group kind type name w l gates columns body
+            return [list [list {*}$columns $body] $gates]
+        }
+        res {
+            lassign $group kind name l tops bottoms body
+            return [list [list {*}$tops $body] $bottoms]
+        }
+        cap {
+            lassign $group kind name side top bottom
+            return [list [list $top] [list $bottom]]
+        }
+    }
+}
+
+# Draw one group centred at x, y and return its connections as
+# {up|down net x y}, each already carried to metal2.
+proc place {group x y} {
+    set links {}
+    switch [lindex $group 0] {
+        mos {
+            lassign $group kind type name w l gates columns body
+            set cell sky130_fd_pr__${type}fet_g5v0d10v5
+            set nf [llength $gates]
+            set pitch [expr {$l + 0.29}]
+            set xend [expr {$nf * $pitch / 2.0}]
+            if {$type eq "n"} {
+                lassign {0.215 0.095 0.81} below above ring
+            } else {
+                lassign {0.24 0.12 0.835} below above ring
+            }
+            set p [sky130::${cell}_defaults]
+            dict set p w $w
+            dict set p l $l
+            dict set p nf $nf
+            dict set p topc 0
+            set ring_x [expr {$xend + 0.67}]
+            set ring_y [expr {$w / 2.0 + $ring}]
+            box values [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]] \
+                [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]]
+            magic::gencell sky130::$cell $name {*}$p
+
+            # source and drain columns
+            set bottom [expr {$y - $w / 2.0 + $below}]
+            set top [expr {$y + $w / 2.0 + $above}]
+            set column_x [expr {$x - $xend}]
+            foreach net $columns {
+                rect m1 [expr {$column_x - 0.16}] [expr {$bottom - 0.03}] [expr {$column_x + 0.16}] [expr {$top + 0.03}]
+                rect via1 [expr {$column_x - 0.13}] $bottom [expr {$column_x + 0.13}] $top
+                rect m2 [expr {$column_x - 0.16}] [expr {$bottom - 0.03}] [expr {$column_x + 0.16}] [expr {$top + 0.03}]
+                lappend links [list up $net $column_x $top]
+                set column_x [expr {$column_x + $pitch}]
+            }
+
+            # gate contacts, below the fingers
+            set gate_x [expr {$x - $xend + $pitch / 2.0}]
+            set gate_y [expr {$y - $w / 2.0 - 0.16}]
+            foreach net $gates {
+                cut1 $gate_x $gate_y
+                lappend links [list down $net $gate_x $gate_y]
+                set gate_x [expr {$gate_x + $pitch}]
+            }
+
+            # body, at the top left corner of the ring
+            tapcut [expr {$x - $ring_x}] [expr {$y + $ring_y}]
+            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
+        }
+        res {
+            lassign $group kind name l tops bottoms body
+            set nx [llength $tops]
+            set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+            dict set p l $l
+            dict set p nx $nx
+            set ring_x [expr {$nx * 0.415 + 0.325}]
+            set ring_y [expr {$l / 2.0 + 2.645}]
+            box values [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]] \
+                [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]]
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+
+            # ends
+            set end_x [expr {$x - ($nx - 1) * 0.415}]
+            foreach top $tops bottom $bottoms {
+                cut1 $end_x [expr {$y + $l / 2.0 + 1.0}]
+                cut1 $end_x [expr {$y - $l / 2.0 - 1.0}]
+                lappend links [list up $top $end_x [expr {$y + $l / 2.0 + 1.0}]]
+                lappend links [list down $bottom $end_x [expr {$y - $l / 2.0 - 1.0}]]
+                set end_x [expr {$end_x + 0.83}]
+            }
+            tapcut [expr {$x - $ring_x}] [expr {$y + $ring_y}]
+            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
+        }
+        cap {
+            lassign $group kind name side top bottom
+            set h [expr {$side / 2.0}]
+            set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+            dict set p w $side
+            dict set p l $side
+            box values [i [expr {$x - $h - 0.93}]] [i [expr {$y - $h - 0.2}]] \
+                [i [expr {$x - $h - 0.93}]] [i [expr {$y - $h - 0.2}]]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+
+            # top plate: metal4 tab up to a metal3 island
+            set tab_x [expr {$x - $h + 1.0}]
+            rect m4 [expr {$tab_x - 0.25}] [expr {$y + $h - 0.6}] [expr {$tab_x + 0.25}] [expr {$y + $h + 2.05}]
+            cut3 $tab_x [expr {$y + $h + 1.8}]
+            cut2 $tab_x [expr {$y + $h + 1.8}]
+            lappend links [list up $top $tab_x [expr {$y + $h + 1.8}]]
+
+            # bottom plate: metal3 tab below
+            set tab_x [expr {$x - $h - 0.63}]
+            rect m3 [expr {$tab_x - 0.3}] [expr {$y - $h - 1.2}] [expr {$tab_x + 0.3}] [expr {$y - $h}]
+            cut2 $tab_x [expr {$y - $h - 0.8}]
+            lappend links [list down $bottom $tab_x [expr {$y - $h - 0.8}]]
+        }
+    }
+    return $links
+}
+
+# rows, bottom to top
+set rows [list \
+    [list \
+        [mos n xmnc1 20 3 [pairs foldnp [repeat 6 vbnc outp]] vss] \
+        [mos n xmnc2 20 3 [pairs foldnn [repeat 6 vbnc outn]] vss] \
+        [mos n xmnbc 1.6 3 {vbnc {vbnc vss}} vss] \
+        [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss]] \
+    [list \
+        [mos n xmncc 12 3 [pairs cmx [repeat 20 vbnc cmo]] vss]] \
+    [list \
+        [mos n sinks 15 2.5 [pairs vss [repeat 5 cmi foldnp cmi foldnn]] vss] \
+        [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
+                                      inp foldpn inn foldpp inn foldpp inp foldpn} 1] vss] \
+        [mos n ndetect 1 1 [pairs dns {inp vdnp inn vdnp inn vdnp inp vdnp} 1] vss] \
+        [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b1 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
+        [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss]] \
+    [list \
+        [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss]] \
+    [list \
+        [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
+        [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
+        [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
+        [mos n xms1 5 1 {{sx sx} {cst1 vt cst1}} vss] \
+        [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
+        [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
+        [mos n xmr2 4 1 {vcm {crt2 cs}} vss] \
+        [mos n nbias 4 1 {{vbnr vbnr} {vbnr vss vbpc}} vss] \
+        [mos n trimtail 1.2 1 {{vbnr vbnr} {crt1 vss crt2}} vss] \
+        [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss]] \
+    [list \
+        [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
+        [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
+        [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
+        [res rcm 16 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
+        [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
+        [res rsense 21.5 cst1 cst2] \
+        [mos p ppair 11.25 1 [pairs ps [list {*}[repeat 4 vsw tsw] \
+            inp foldnn inn foldnp inn foldnp inp foldnn inp foldnn inn foldnp inn foldnp inp foldnn \
+            {*}[repeat 4 vsw tsw]] 1] ps] \
+        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw vsw dtsw inp vdpd inn vdpd inn vdpd inp vdpd
+                                         vsw dtsw vsw dtsw} 1] dps]] \
+    [list \
+        [mos p mirror 15 2 [pairs vdda [list {*}[repeat 5 ib foldpp ib foldpn] {*}[repeat 10 ib ps]]] vdda] \
+        [mos p pbias 5 2 [pairs vdda {ib ib ib vbnc ib vbnr}] vdda] \
+        [mos p xmpdt 10 2 [pairs vdda {ib dps}] vdda] \
+        [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
+        [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda]] \
+    [list \
+        [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
+            {*}[repeat 5 stg foldpp stg foldpn]]] vdda]] \
+    [list \
+        [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
+        [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
+        [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
+        [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda]] \
+    [list \
+        [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
+        [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
+        [mos p xmpfixc 6 1 {vbpc {vtl vfc}} vdda] \
+        [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
+        [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda] \
+        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda] \
+        [cap xcsp 7 senp sx] \
+        [cap xcsn 7 senn sx] \
+        [cap xcsw 10 vsw vss]] \
+    [list \
+        [cap xct 27 vt vss] \
+        [cap xccp 17.17 outp vss] \
+        [cap xccn 17.17 outn vss]]]
+
+set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
+set probes {sx vt ps ns}
+set wide {vss vdda}
+
+# place groups along each row
+set gap 2.5
+set track_pitch 0.9
+set row_count [llength $rows]
+set right 0
+set layout {}
+set ups {}
+set downs {}
+foreach row $rows {
+    set x 0
+    set half 0
+    set placed {}
+    set up {}
+    set down {}
+    foreach group $row {
+        lassign [extent $group] hx hy
+        lappend placed [list $group [expr {$x + $hx}]]
+        set x [expr {$x + 2 * $hx + $gap}]
+        set half [expr {max($half, $hy)}]
+        lassign [sides $group] above below
+        foreach net $above {
+            if {$net ni $up} { lappend up $net }
+        }
+        foreach net $below {
+            if {$net ni $down} { lappend down $net }
+        }
+    }
+    set right [expr {max($right, $x - $gap)}]
+    lappend layout [list $placed $half]
+    lappend ups $up
+    lappend downs $down
+}
+
+# channels below, between and above the rows, one metal3 track per net and side
+set y 0
+set track_y [dict create]
+set row_y {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set tracks {}
+    if {$c > 0} {
+        foreach net [lindex $ups [expr {$c - 1}]] { lappend tracks "$c up $net" }
+    }
+    if {$c < $row_count} {
+        foreach net [lindex $downs $c] { lappend tracks "$c down $net" }
+    }
+    set ty [expr {$y + 0.6}]
+    foreach key $tracks {
+        dict set track_y $key $ty
+        set ty [expr {$ty + $track_pitch}]
+    }
+    set y [expr {$ty + 0.3}]
+    if {$c < $row_count} {
+        set half [lindex $layout $c 1]
+        lappend row_y [expr {$y + 0.8 + $half}]
+        set y [expr {$y + 1.6 + 2 * $half}]
+    }
+}
+
+# draw the groups and their stubs to the tracks
+set track_x [dict create]
+for {set r 0} {$r < $row_count} {incr r} {
+    set cy [lindex $row_y $r]
+    foreach item [lindex $layout $r 0] {
+        lassign $item group cx
+        foreach link [place $group $cx $cy] {
+            lassign $link side net x y
+            if {$side eq "up"} {
+                set key "[expr {$r + 1}] up $net"
+                set ty [dict get $track_y $key]
+                rect m2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $ty
+            } else {
+                set key "$r down $net"
+                set ty [dict get $track_y $key]
+                rect m2 [expr {$x - 0.16}] $ty [expr {$x + 0.16}] $y
+            }
+            cut2 $x $ty
+            dict lappend track_x $key $x
+        }
+    }
+}
+
+# spine: one metal2 column for every net with more than one track
+set count [dict create]
+dict for {key ty} $track_y {
+    dict incr count [lindex $key 2]
+}
+set spine_x [dict create]
+set x [expr {$right + 2.0}]
+foreach net [list {*}$wide {*}[dict keys $count]] {
+    if {[dict exists $spine_x $net] || [dict get $count $net] < 2} continue
+    set width [expr {$net in $wide ? 1.6 : 0.4}]
+    dict set spine_x $net [expr {$x + $width / 2.0}]
+    set x [expr {$x + $width + 0.6}]
+}
+set spine_right $x
+
+# tracks, and the spine runs that join them
+set spine_ends [dict create]
+dict for {key xs} $track_x {
+    set net [lindex $key 2]
+    set ty [dict get $track_y $key]
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        set hi [expr {max($hi, $sx)}]
+        cut2 $sx $ty
+        dict lappend spine_ends $net $ty
+    }
+    set hi [expr {max($hi, $lo + 0.6)}]
+    rect m3 [expr {$lo - 0.2}] [expr {$ty - 0.2}] [expr {$hi + 0.2}] [expr {$ty + 0.2}]
+}
+dict for {net ends} $spine_ends {
+    set sx [dict get $spine_x $net]
+    set half [expr {$net in $wide ? 0.8 : 0.2}]
+    rect m2 [expr {$sx - $half}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] \
+        [expr {$sx + $half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+}
+
+# labels on the first track of each port and probed net
+set index 0
+foreach net [list {*}$ports {*}$probes] {
+    set key [lindex [lsort -dictionary [lsearch -all -inline -index 2 [dict keys $track_x] $net]] 0]
+    set ty [dict get $track_y $key]
+    set x [tcl::mathfunc::min {*}[dict get $track_x $key]]
+    box values [i [expr {$x - 0.2}]] [i [expr {$ty - 0.2}]] [i [expr {$x + 0.2}]] [i [expr {$ty + 0.2}]]
+    label $net c m3
+    if {$net in $ports} {
+        port make [incr index]
+    }
+}
+
+select top cell
+puts "ota: [format %.1f [expr {$spine_right}]] x [format %.1f $y] um"
+gds write $gds_path
+puts "ota: wrote $gds_path"
+quit -noprompt
