@@ -94,3 +94,19 @@ cm-dc:
 .PHONY: crossings
 crossings: rtl
 	$(PYTHON) benches/cell_checks.py crossings
+
+# OTA core layout from the kit's PCells, and its picture in doc/plots
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
+	test -s $@
+
+layout-png: build/gds/ota.gds
+	$(PYTHON) doc/plots/layout_png.py build/gds/ota.gds
