@@ -256,7 +256,10 @@ set rows [list \
         [mos n xmr2 4 1 {vcm {crt2 cs}} vss] \
         [mos n nbias 4 1 {{vbnr vbnr} {vbnr vss vbpc}} vss] \
         [mos n trimtail 1.2 1 {{vbnr vbnr} {crt1 vss crt2}} vss] \
-        [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss]] \
+        [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
+        [cap xcsp 7 senp sx] \
+        [cap xcsn 7 senn sx] \
+        [cap xcsw 10 vsw vss]] \
     [list \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
@@ -290,10 +293,6 @@ set rows [list \
         [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
         [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda] \
         [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda] \
-        [cap xcsp 7 senp sx] \
-        [cap xcsn 7 senn sx] \
-        [cap xcsw 10 vsw vss]] \
-    [list \
         [cap xct 27 vt vss] \
         [cap xccp 17.17 outp vss] \
         [cap xccn 17.17 outn vss]]]
@@ -304,7 +303,7 @@ set wide {vss vdda}
 
 # place groups along each row
 set gap 2.5
-set track_pitch 0.9
+set track_pitch 0.7
 set row_count [llength $rows]
 set right 0
 set layout {}
@@ -349,8 +348,9 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
     set ty [expr {$y + 0.6}]
     foreach key $tracks {
-        dict set track_y $key $ty
-        set ty [expr {$ty + $track_pitch}]
+        set slot [expr {[lindex $key 2] in $wide ? 2 * $track_pitch : $track_pitch}]
+        dict set track_y $key [expr {$ty + ($slot - $track_pitch) / 2.0}]
+        set ty [expr {$ty + $slot}]
     }
     set y [expr {$ty + 0.3}]
     if {$c < $row_count} {
@@ -394,9 +394,10 @@ foreach net [list {*}$wide {*}[dict keys $count]] {
     if {[dict exists $spine_x $net] || [dict get $count $net] < 2} continue
     set width [expr {$net in $wide ? 1.6 : 0.4}]
     dict set spine_x $net [expr {$x + $width / 2.0}]
-    set x [expr {$x + $width + 0.6}]
+    set x [expr {$x + $width + 0.3}]
 }
 set spine_right $x
+set height $y
 
 # tracks, and the spine runs that join them
 set spine_ends [dict create]
@@ -412,7 +413,8 @@ dict for {key xs} $track_x {
         dict lappend spine_ends $net $ty
     }
     set hi [expr {max($hi, $lo + 0.6)}]
-    rect m3 [expr {$lo - 0.2}] [expr {$ty - 0.2}] [expr {$hi + 0.2}] [expr {$ty + 0.2}]
+    set half [expr {$net in $wide ? 0.55 : 0.2}]
+    rect m3 [expr {$lo - 0.2}] [expr {$ty - $half}] [expr {$hi + 0.2}] [expr {$ty + $half}]
 }
 dict for {net ends} $spine_ends {
     set sx [dict get $spine_x $net]
@@ -435,7 +437,7 @@ foreach net [list {*}$ports {*}$probes] {
 }
 
 select top cell
-puts "ota: [format %.1f [expr {$spine_right}]] x [format %.1f $y] um"
+puts "ota: [format %.1f $spine_right] x [format %.1f $height] um"
 gds write $gds_path
 puts "ota: wrote $gds_path"
 quit -noprompt
