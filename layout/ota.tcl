@@ -359,6 +359,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
         set y [expr {$y + 1.6 + 2 * $half}]
     }
 }
+set height $y
 
 # draw the groups and their stubs to the tracks
 set track_x [dict create]
@@ -367,18 +368,18 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach item [lindex $layout $r 0] {
         lassign $item group cx
         foreach link [place $group $cx $cy] {
-            lassign $link side net x y
+            lassign $link side net link_x link_y
             if {$side eq "up"} {
                 set key "[expr {$r + 1}] up $net"
                 set ty [dict get $track_y $key]
-                rect m2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $ty
+                rect m2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] $ty
             } else {
                 set key "$r down $net"
                 set ty [dict get $track_y $key]
-                rect m2 [expr {$x - 0.16}] $ty [expr {$x + 0.16}] $y
+                rect m2 [expr {$link_x - 0.16}] $ty [expr {$link_x + 0.16}] $link_y
             }
-            cut2 $x $ty
-            dict lappend track_x $key $x
+            cut2 $link_x $ty
+            dict lappend track_x $key $link_x
         }
     }
 }
@@ -397,7 +398,6 @@ foreach net [list {*}$wide {*}[dict keys $count]] {
     set x [expr {$x + $width + 0.3}]
 }
 set spine_right $x
-set height $y
 
 # tracks, and the spine runs that join them
 set spine_ends [dict create]
