@@ -232,24 +232,19 @@ set rows [list \
         [mos n xmnc1 20 3 [pairs foldnp [repeat 6 vbnc outp]] vss] \
         [mos n xmnc2 20 3 [pairs foldnn [repeat 6 vbnc outn]] vss] \
         [mos n xmnbc 1.6 3 {vbnc {vbnc vss}} vss] \
-        [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss]] \
+        [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss] \
+        [cap xccp 17.17 outp vss] \
+        [cap xccn 17.17 outn vss]] \
     [list \
-        [mos n xmncc 12 3 [pairs cmx [repeat 20 vbnc cmo]] vss]] \
+        [mos n xmncc 12 3 [pairs cmx [repeat 20 vbnc cmo]] vss] \
+        [mos n sinks 15 2.5 [pairs vss [repeat 5 cmi foldnp cmi foldnn]] vss]] \
     [list \
-        [mos n sinks 15 2.5 [pairs vss [repeat 5 cmi foldnp cmi foldnn]] vss] \
-        [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
-                                      inp foldpn inn foldpp inn foldpp inp foldpn} 1] vss] \
-        [mos n ndetect 1 1 [pairs dns {inp vdnp inn vdnp inn vdnp inp vdnp} 1] vss] \
-        [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
-        [mos n cmfb_b1 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
-        [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
-        [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss]] \
-    [list \
-        [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss]] \
-    [list \
+        [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss] \
         [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
         [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
         [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
+        [mos n ndetect 1 1 [pairs dns {inp vdnp inn vdnp inn vdnp inp vdnp} 1] vss]] \
+    [list \
         [mos n xms1 5 1 {{sx sx} {cst1 vt cst1}} vss] \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
@@ -257,45 +252,47 @@ set rows [list \
         [mos n nbias 4 1 {{vbnr vbnr} {vbnr vss vbpc}} vss] \
         [mos n trimtail 1.2 1 {{vbnr vbnr} {crt1 vss crt2}} vss] \
         [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
-        [cap xcsp 7 senp sx] \
-        [cap xcsn 7 senn sx] \
-        [cap xcsw 10 vsw vss]] \
-    [list \
+        [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b1 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
+        [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
         [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
         [res rcm 16 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
         [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
         [res rsense 21.5 cst1 cst2] \
+        [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
+                                      inp foldpn inn foldpp inn foldpp inp foldpn} 1] vss] \
         [mos p ppair 11.25 1 [pairs ps [list {*}[repeat 4 vsw tsw] \
             inp foldnn inn foldnp inn foldnp inp foldnn inp foldnn inn foldnp inn foldnp inp foldnn \
-            {*}[repeat 4 vsw tsw]] 1] ps] \
-        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw vsw dtsw inp vdpd inn vdpd inn vdpd inp vdpd
-                                         vsw dtsw vsw dtsw} 1] dps]] \
+            {*}[repeat 4 vsw tsw]] 1] ps]] \
     [list \
         [mos p mirror 15 2 [pairs vdda [list {*}[repeat 5 ib foldpp ib foldpn] {*}[repeat 10 ib ps]]] vdda] \
         [mos p pbias 5 2 [pairs vdda {ib ib ib vbnc ib vbnr}] vdda] \
         [mos p xmpdt 10 2 [pairs vdda {ib dps}] vdda] \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
-        [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda]] \
+        [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
+        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw vsw dtsw inp vdpd inn vdpd inn vdpd inp vdpd
+                                         vsw dtsw vsw dtsw} 1] dps] \
+        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda]] \
     [list \
         [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
-            {*}[repeat 5 stg foldpp stg foldpn]]] vdda]] \
-    [list \
-        [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
-        [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
-        [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
-        [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda]] \
-    [list \
+            {*}[repeat 5 stg foldpp stg foldpn]]] vdda] \
         [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
         [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
         [mos p xmpfixc 6 1 {vbpc {vtl vfc}} vdda] \
         [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
-        [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda] \
-        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda] \
+        [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
+    [list \
+        [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
+        [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
+        [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
+        [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
-        [cap xccp 17.17 outp vss] \
-        [cap xccn 17.17 outn vss]]]
+        [cap xcsp 7 senp sx] \
+        [cap xcsn 7 senn sx] \
+        [cap xcsw 10 vsw vss]]]
 
 set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
 set probes {sx vt ps ns}
