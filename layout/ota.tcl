@@ -9,13 +9,14 @@ snap internal
 load ota
 cellname rename [cellname list self] ota
 
-# drawing helpers, in um
-proc i {value} {
+# convert um to the 5 nm internal grid
+proc grid {value} {
     return [expr {int(round($value * 200))}]
 }
 
+# paint shapes given in um
 proc rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
@@ -24,30 +25,31 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc cut1 {x y} {
+# stack vias with their metal pads
+proc via12 {x y} {
     square m1 $x $y 0.32
     square via1 $x $y 0.26
     square m2 $x $y 0.32
 }
 
-proc cut2 {x y} {
+proc via23 {x y} {
     square m2 $x $y 0.4
     square via2 $x $y 0.3
     square m3 $x $y 0.4
 }
 
-proc cut3 {x y} {
+proc via34 {x y} {
     square m3 $x $y 0.5
     square via3 $x $y 0.4
     square m4 $x $y 0.5
 }
 
-proc tapcut {x y} {
+proc tap_via {x y} {
     square viali $x $y 0.17
-    cut1 $x $y
+    via12 $x $y
 }
 
-# finger lists
+# build finger lists
 proc repeat {count args} {
     set result {}
     for {set k 0} {$k < $count} {incr k} {
@@ -73,6 +75,7 @@ proc pairs {source units {dummies 0}} {
     return [list $gates $columns]
 }
 
+# describe device groups
 proc mos {type name w l fingers body} {
     lassign $fingers gates columns
     return [list mos $type $name $w $l $gates $columns $body]
@@ -86,7 +89,7 @@ proc cap {name side top bottom} {
     return [list cap $name $side $top $bottom]
 }
 
-# group extents: half width and half height
+# return half width and half height of a group
 proc extent {group} {
     switch [lindex $group 0] {
         mos {
@@ -105,7 +108,7 @@ proc extent {group} {
     }
 }
 
-# nets reached from above and from below
+# list the nets reached from above and from below
 proc sides {group} {
     switch [lindex $group 0] {
         mos {
@@ -124,7 +127,9 @@ proc sides {group} {
 }
 
 # Draw one group centred at x, y and return its connections as
-# {up|down net x y}, each already carried to metal2.
+# {up|down net x y}, each already carried to metal2. The contact, pad and
+# ring offsets were read from the kit generator's output and hold for every
+# w, l and nf used here.
 proc place {group x y} {
     set links {}
     switch [lindex $group 0] {
@@ -146,11 +151,11 @@ proc place {group x y} {
             dict set p topc 0
             set ring_x [expr {$xend + 0.67}]
             set ring_y [expr {$w / 2.0 + $ring}]
-            box values [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]] \
-                [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]]
+            box values [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]] \
+                [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]]
             magic::gencell sky130::$cell $name {*}$p
 
-            # source and drain columns
+            # strap source and drain columns to metal2
             set bottom [expr {$y - $w / 2.0 + $below}]
             set top [expr {$y + $w / 2.0 + $above}]
             set column_x [expr {$x - $xend}]
@@ -162,17 +167,17 @@ proc place {group x y} {
                 set column_x [expr {$column_x + $pitch}]
             }
 
-            # gate contacts, below the fingers
+            # take each gate down from its contact below the finger
             set gate_x [expr {$x - $xend + $pitch / 2.0}]
             set gate_y [expr {$y - $w / 2.0 - 0.16}]
             foreach net $gates {
-                cut1 $gate_x $gate_y
+                via12 $gate_x $gate_y
                 lappend links [list down $net $gate_x $gate_y]
                 set gate_x [expr {$gate_x + $pitch}]
             }
 
-            # body, at the top left corner of the ring
-            tapcut [expr {$x - $ring_x}] [expr {$y + $ring_y}]
+            # tie the ring at its top left corner
+            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
             lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
         }
         res {
@@ -183,20 +188,20 @@ proc place {group x y} {
             dict set p nx $nx
             set ring_x [expr {$nx * 0.415 + 0.325}]
             set ring_y [expr {$l / 2.0 + 2.645}]
-            box values [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]] \
-                [i [expr {$x - $ring_x}]] [i [expr {$y - $ring_y}]]
+            box values [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]] \
+                [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]]
             magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
 
-            # ends
+            # take each end to metal2
             set end_x [expr {$x - ($nx - 1) * 0.415}]
             foreach top $tops bottom $bottoms {
-                cut1 $end_x [expr {$y + $l / 2.0 + 1.0}]
-                cut1 $end_x [expr {$y - $l / 2.0 - 1.0}]
+                via12 $end_x [expr {$y + $l / 2.0 + 1.0}]
+                via12 $end_x [expr {$y - $l / 2.0 - 1.0}]
                 lappend links [list up $top $end_x [expr {$y + $l / 2.0 + 1.0}]]
                 lappend links [list down $bottom $end_x [expr {$y - $l / 2.0 - 1.0}]]
                 set end_x [expr {$end_x + 0.83}]
             }
-            tapcut [expr {$x - $ring_x}] [expr {$y + $ring_y}]
+            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
             lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
         }
         cap {
@@ -205,28 +210,28 @@ proc place {group x y} {
             set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
             dict set p w $side
             dict set p l $side
-            box values [i [expr {$x - $h - 0.93}]] [i [expr {$y - $h - 0.2}]] \
-                [i [expr {$x - $h - 0.93}]] [i [expr {$y - $h - 0.2}]]
+            box values [grid [expr {$x - $h - 0.93}]] [grid [expr {$y - $h - 0.2}]] \
+                [grid [expr {$x - $h - 0.93}]] [grid [expr {$y - $h - 0.2}]]
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
 
-            # top plate: metal4 tab up to a metal3 island
+            # bring the top plate up to a metal3 island
             set tab_x [expr {$x - $h + 1.0}]
             rect m4 [expr {$tab_x - 0.25}] [expr {$y + $h - 0.6}] [expr {$tab_x + 0.25}] [expr {$y + $h + 2.05}]
-            cut3 $tab_x [expr {$y + $h + 1.8}]
-            cut2 $tab_x [expr {$y + $h + 1.8}]
+            via34 $tab_x [expr {$y + $h + 1.8}]
+            via23 $tab_x [expr {$y + $h + 1.8}]
             lappend links [list up $top $tab_x [expr {$y + $h + 1.8}]]
 
-            # bottom plate: metal3 tab below
+            # bring the bottom plate down on a metal3 tab
             set tab_x [expr {$x - $h - 0.63}]
             rect m3 [expr {$tab_x - 0.3}] [expr {$y - $h - 1.2}] [expr {$tab_x + 0.3}] [expr {$y - $h}]
-            cut2 $tab_x [expr {$y - $h - 0.8}]
+            via23 $tab_x [expr {$y - $h - 0.8}]
             lappend links [list down $bottom $tab_x [expr {$y - $h - 0.8}]]
         }
     }
     return $links
 }
 
-# rows, bottom to top
+# list the rows, bottom to top
 set rows [list \
     [list \
         [mos n xmnc1 20 3 [pairs foldnp [repeat 6 vbnc outp]] vss] \
@@ -294,6 +299,7 @@ set rows [list \
         [cap xcsn 7 senn sx] \
         [cap xcsw 10 vsw vss]]]
 
+# name ports and probed nets
 set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
 set probes {sx vt ps ns}
 set wide {vss vdda}
@@ -331,7 +337,7 @@ foreach row $rows {
     lappend downs $down
 }
 
-# channels below, between and above the rows, one metal3 track per net and side
+# stack channels and rows, one metal3 track per net and side of a channel
 set y 0
 set track_y [dict create]
 set row_y {}
@@ -362,6 +368,7 @@ set height $y
 set track_x [dict create]
 for {set r 0} {$r < $row_count} {incr r} {
     set cy [lindex $row_y $r]
+    puts "ota: row [expr {$r + 1}] of $row_count, [llength [lindex $layout $r 0]] groups"
     foreach item [lindex $layout $r 0] {
         lassign $item group cx
         foreach link [place $group $cx $cy] {
@@ -375,13 +382,13 @@ for {set r 0} {$r < $row_count} {incr r} {
                 set ty [dict get $track_y $key]
                 rect m2 [expr {$link_x - 0.16}] $ty [expr {$link_x + 0.16}] $link_y
             }
-            cut2 $link_x $ty
+            via23 $link_x $ty
             dict lappend track_x $key $link_x
         }
     }
 }
 
-# spine: one metal2 column for every net with more than one track
+# give every net with more than one track a metal2 spine column
 set count [dict create]
 dict for {key ty} $track_y {
     dict incr count [lindex $key 2]
@@ -395,8 +402,9 @@ foreach net [list {*}$wide {*}[dict keys $count]] {
     set x [expr {$x + $width + 0.3}]
 }
 set spine_right $x
+puts "ota: [dict size $track_y] tracks, [dict size $spine_x] spine columns"
 
-# tracks, and the spine runs that join them
+# draw the tracks and the spine runs that join them
 set spine_ends [dict create]
 dict for {key xs} $track_x {
     set net [lindex $key 2]
@@ -406,7 +414,7 @@ dict for {key xs} $track_x {
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         set hi [expr {max($hi, $sx)}]
-        cut2 $sx $ty
+        via23 $sx $ty
         dict lappend spine_ends $net $ty
     }
     set hi [expr {max($hi, $lo + 0.6)}]
@@ -420,13 +428,13 @@ dict for {net ends} $spine_ends {
         [expr {$sx + $half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
 }
 
-# labels on the first track of each port and probed net
+# label the first track of each port and probed net
 set index 0
 foreach net [list {*}$ports {*}$probes] {
     set key [lindex [lsort -dictionary [lsearch -all -inline -index 2 [dict keys $track_x] $net]] 0]
     set ty [dict get $track_y $key]
     set x [tcl::mathfunc::min {*}[dict get $track_x $key]]
-    box values [i [expr {$x - 0.2}]] [i [expr {$ty - 0.2}]] [i [expr {$x + 0.2}]] [i [expr {$ty + 0.2}]]
+    box values [grid [expr {$x - 0.2}]] [grid [expr {$ty - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$ty + 0.2}]]
     label $net c m3
     if {$net in $ports} {
         port make [incr index]
