@@ -250,18 +250,12 @@ set rows [list \
         [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
         [mos n ndetect 1 1 [pairs dns {inp vdnp inn vdnp inn vdnp inp vdnp} 1] vss]] \
     [list \
-        [mos n xms1 5 1 {{sx sx} {cst1 vt cst1}} vss] \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
         [mos n xmr2 4 1 {vcm {crt2 cs}} vss] \
         [mos n nbias 4 1 {{vbnr vbnr} {vbnr vss vbpc}} vss] \
         [mos n trimtail 1.2 1 {{vbnr vbnr} {crt1 vss crt2}} vss] \
         [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
-        [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
-        [mos n cmfb_b1 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
-        [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
-        [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
-        [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
         [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
         [res rcm 16 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
@@ -271,7 +265,12 @@ set rows [list \
                                       inp foldpn inn foldpp inn foldpp inp foldpn} 1] vss] \
         [mos p ppair 11.25 1 [pairs ps [list {*}[repeat 4 vsw tsw] \
             inp foldnn inn foldnp inn foldnp inp foldnn inp foldnn inn foldnp inn foldnp inp foldnn \
-            {*}[repeat 4 vsw tsw]] 1] ps]] \
+            {*}[repeat 4 vsw tsw]] 1] ps] \
+        [mos n xms1 5 1 {{sx sx} {cst1 vt cst1}} vss] \
+        [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b1 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss] \
+        [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
+        [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss]] \
     [list \
         [mos p mirror 15 2 [pairs vdda [list {*}[repeat 5 ib foldpp ib foldpn] {*}[repeat 10 ib ps]]] vdda] \
         [mos p pbias 5 2 [pairs vdda {ib ib ib vbnc ib vbnr}] vdda] \
@@ -279,8 +278,7 @@ set rows [list \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
         [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
         [mos p pdetect 1.5 1 [pairs dps {vsw dtsw vsw dtsw inp vdpd inn vdpd inn vdpd inp vdpd
-                                         vsw dtsw vsw dtsw} 1] dps] \
-        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda]] \
+                                         vsw dtsw vsw dtsw} 1] dps]] \
     [list \
         [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
             {*}[repeat 5 stg foldpp stg foldpn]]] vdda] \
@@ -295,14 +293,24 @@ set rows [list \
         [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
         [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
+        [cap xcsw 10 vsw vss] \
         [cap xcsp 7 senp sx] \
-        [cap xcsn 7 senn sx] \
-        [cap xcsw 10 vsw vss]]]
+        [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
+        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda] \
+        [cap xcsn 7 senn sx]]]
 
 # name ports and probed nets
 set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
 set probes {sx vt ps ns}
 set wide {vss vdda}
+
+# Keep the CM sense node clear of its neighbours: a few femtofarads more on
+# one side of the sense capacitors turns output swing into a CM error.
+set quiet {sx}
+
+# Raise the sense switches to the channel above, so their source and drain
+# stubs run side by side for a micron and not the height of the row
+set raised {xmsrn xmsrp}
 
 # place groups along each row
 set gap 2.5
@@ -351,7 +359,8 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
     set ty [expr {$y + 0.6}]
     foreach key $tracks {
-        set slot [expr {[lindex $key 2] in $wide ? 2 * $track_pitch : $track_pitch}]
+        set net [lindex $key 2]
+        set slot [expr {$net in $wide ? 2 * $track_pitch : ($net in $quiet ? 5 * $track_pitch : $track_pitch)}]
         dict set track_y $key [expr {$ty + ($slot - $track_pitch) / 2.0}]
         set ty [expr {$ty + $slot}]
     }
@@ -371,7 +380,11 @@ for {set r 0} {$r < $row_count} {incr r} {
     puts "ota: row [expr {$r + 1}] of $row_count, [llength [lindex $layout $r 0]] groups"
     foreach item [lindex $layout $r 0] {
         lassign $item group cx
-        foreach link [place $group $cx $cy] {
+        set gy $cy
+        if {[lindex $group 2] in $raised} {
+            set gy [expr {$cy + [lindex $layout $r 1] - [lindex [extent $group] 1]}]
+        }
+        foreach link [place $group $cx $gy] {
             lassign $link side net link_x link_y
             if {$side eq "up"} {
                 set key "[expr {$r + 1}] up $net"
@@ -398,8 +411,10 @@ set x [expr {$right + 2.0}]
 foreach net [list {*}$wide {*}[dict keys $count]] {
     if {[dict exists $spine_x $net] || [dict get $count $net] < 2} continue
     set width [expr {$net in $wide ? 1.6 : 0.4}]
+    set clear [expr {$net in $quiet ? 1.7 : 0.0}]
+    set x [expr {$x + $clear}]
     dict set spine_x $net [expr {$x + $width / 2.0}]
-    set x [expr {$x + $width + 0.3}]
+    set x [expr {$x + $width + 0.3 + $clear}]
 }
 set spine_right $x
 puts "ota: [dict size $track_y] tracks, [dict size $spine_x] spine columns"
