@@ -101,12 +101,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
 
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/pex/ota.spice
 
 build/gds/ota.gds: layout/ota.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
 	test -s $@
+
+# extracted netlist that the benches simulate, parallel fingers merged
+build/pex/ota.spice: build/gds/ota.gds layout/extract.tcl layout/merge_fingers.py
+	mkdir -p build/pex
+	rm -f $@ build/pex/ota.fingers.spice
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/extract.log 2>&1 || (tail -20 build/pex/extract.log; exit 1)
+	$(PYTHON) layout/merge_fingers.py build/pex/ota.fingers.spice $@
 
 layout-png: build/gds/ota.gds
 	$(PYTHON) doc/plots/layout_png.py build/gds/ota.gds

@@ -1,5 +1,4 @@
 * Wide-common-mode folded-cascode OTA
-* Junction areas assume 10 um fingers with shared diffusion unless noted.
 .subckt ota inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss
 
 * bias from the 10 uA input
@@ -113,19 +112,4 @@ xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF floor on the l
 * switch reference decoupling
 xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against comparator kickback on the ladder tap
 
-* estimated wiring
-cw_ps ps vss 20f
-cw_ns ns vss 10f
-cw_foldpp foldpp vss 15f
-cw_foldpn foldpn vss 15f
-cw_foldnp foldnp vss 15f
-cw_foldnn foldnn vss 15f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_cmo cmo vss 5f
-cw_cmi cmi vss 5f
-cw_cs cs vss 5f
-cw_sx sx vss 5f
 .ends ota

@@ -248,7 +248,7 @@ set rows [list \
         [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
         [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
         [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
-        [mos n ndetect 1 1 [pairs dns {inp vdnp inn vdnp inn vdnp inp vdnp} 1] vss]] \
+        [mos n ndetect 1 1 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
     [list \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
@@ -262,9 +262,9 @@ set rows [list \
         [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
         [res rsense 21.5 cst1 cst2] \
         [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
-                                      inp foldpn inn foldpp inn foldpp inp foldpn} 1] vss] \
+                                      inn foldpp inp foldpn inp foldpn inn foldpp} 1] vss] \
         [mos p ppair 11.25 1 [pairs ps [list {*}[repeat 4 vsw tsw] \
-            inp foldnn inn foldnp inn foldnp inp foldnn inp foldnn inn foldnp inn foldnp inp foldnn \
+            inp foldnn inn foldnp inn foldnp inp foldnn inn foldnp inp foldnn inp foldnn inn foldnp \
             {*}[repeat 4 vsw tsw]] 1] ps] \
         [mos n xms1 5 1 {{sx sx} {cst1 vt cst1}} vss] \
         [mos n cmfb_a1 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
@@ -277,8 +277,8 @@ set rows [list \
         [mos p xmpdt 10 2 [pairs vdda {ib dps}] vdda] \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
         [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
-        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw vsw dtsw inp vdpd inn vdpd inn vdpd inp vdpd
-                                         vsw dtsw vsw dtsw} 1] dps]] \
+        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw inp vdpd inn vdpd vsw dtsw
+                                         vsw dtsw inn vdpd inp vdpd vsw dtsw} 1] dps]] \
     [list \
         [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
             {*}[repeat 5 stg foldpp stg foldpn]]] vdda] \
@@ -304,9 +304,19 @@ set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
 set probes {sx vt ps ns}
 set wide {vss vdda}
 
-# Keep the CM sense node clear of its neighbours: a few femtofarads more on
-# one side of the sense capacitors turns output swing into a CM error.
-set quiet {sx}
+# Keep the CM sense node and the summing nodes clear of their neighbours. A
+# few femtofarads more on one side of the sense capacitors turns output swing
+# into a CM error, and on one input, the tails' CM step into a held error.
+set quiet {sx inp inn}
+
+# Shield the summing nodes too. The sense node takes no shield, because
+# capacitance to ground there divides the CM loop's gain.
+set shielded {inp inn}
+
+# Give the two summing nodes tracks of the same span in every channel. The
+# input CM moves by about a volt between sampling and hold, so a femtofarad
+# more on one input is a held differential error of about 2 mV.
+set twins {inp inn inn inp}
 
 # Raise the sense switches to the channel above, so their source and drain
 # stubs run side by side for a micron and not the height of the row
@@ -388,12 +398,25 @@ for {set r 0} {$r < $row_count} {incr r} {
             lassign $link side net link_x link_y
             if {$side eq "up"} {
                 set key "[expr {$r + 1}] up $net"
-                set ty [dict get $track_y $key]
-                rect m2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] $ty
             } else {
                 set key "$r down $net"
-                set ty [dict get $track_y $key]
-                rect m2 [expr {$link_x - 0.16}] $ty [expr {$link_x + 0.16}] $link_y
+            }
+            set ty [dict get $track_y $key]
+
+            # run a summing-node stub as far as its twin's track, so both
+            # inputs carry the same length of stub
+            set reach $ty
+            if {[dict exists $twins $net]} {
+                set twin_key [lreplace $key 2 2 [dict get $twins $net]]
+                if {[dict exists $track_y $twin_key]} {
+                    set twin_y [dict get $track_y $twin_key]
+                    set reach [expr {$side eq "up" ? max($ty, $twin_y) : min($ty, $twin_y)}]
+                }
+            }
+            if {$side eq "up"} {
+                rect m2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] [expr {$reach + 0.2}]
+            } else {
+                rect m2 [expr {$link_x - 0.16}] [expr {$reach - 0.2}] [expr {$link_x + 0.16}] $link_y
             }
             via23 $link_x $ty
             dict lappend track_x $key $link_x
@@ -432,15 +455,51 @@ dict for {key xs} $track_x {
         via23 $sx $ty
         dict lappend spine_ends $net $ty
     }
+    if {[dict exists $twins $net]} {
+        set twin [dict get $twins $net]
+        set twin_key [lreplace $key 2 2 $twin]
+        if {[dict exists $track_x $twin_key]} {
+            set lo [expr {min($lo, [tcl::mathfunc::min {*}[dict get $track_x $twin_key]])}]
+            set hi [expr {max($hi, [tcl::mathfunc::max {*}[dict get $track_x $twin_key]])}]
+        }
+        if {[dict exists $spine_x $twin]} {
+            set hi [expr {max($hi, [dict get $spine_x $twin])}]
+        }
+    }
     set hi [expr {max($hi, $lo + 0.6)}]
     set half [expr {$net in $wide ? 0.55 : 0.2}]
     rect m3 [expr {$lo - 0.2}] [expr {$ty - $half}] [expr {$hi + 0.2}] [expr {$ty + $half}]
+
+    # shield a summing-node track on both sides, tied to the vss spine
+    if {$net in $shielded} {
+        set ground [dict get $spine_x vss]
+        set reach [expr {max($hi, $ground) + 1.5}]
+        foreach offset {-1.4 1.4} {
+            set shield_y [expr {$ty + $offset}]
+            rect m3 [expr {$lo - 0.2}] [expr {$shield_y - 0.2}] $reach [expr {$shield_y + 0.2}]
+            via23 $ground $shield_y
+            dict lappend spine_ends vss $shield_y
+            if {[dict exists $spine_x $net]} {
+                foreach side {-1.2 1.2} {
+                    via23 [expr {[dict get $spine_x $net] + $side}] $shield_y
+                }
+            }
+        }
+    }
 }
 dict for {net ends} $spine_ends {
     set sx [dict get $spine_x $net]
     set half [expr {$net in $wide ? 0.8 : 0.2}]
-    rect m2 [expr {$sx - $half}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] \
-        [expr {$sx + $half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+    set low [expr {[tcl::mathfunc::min {*}$ends] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+    rect m2 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
+
+    # shield a summing-node spine column on both sides, tied to its track shields
+    if {$net in $shielded} {
+        foreach side {-1.2 1.2} {
+            rect m2 [expr {$sx + $side - 0.15}] [expr {$low - 1.4}] [expr {$sx + $side + 0.15}] [expr {$high + 1.4}]
+        }
+    }
 }
 
 # label the first track of each port and probed net
