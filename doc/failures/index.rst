@@ -30,4 +30,7 @@ Each note records one failure met while designing adc9, its cause and its fix.
    cmfb-sink-gate-pole
    trim-pair-margin
    ff-full-scale-gain
+   extraction-finger-merge
+   sense-node-coupling
+   summing-node-balance
    tool-traps
