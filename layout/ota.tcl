@@ -293,11 +293,11 @@ set rows [list \
         [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
         [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
+        [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \
         [cap xcsp 7 senp sx] \
-        [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
-        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda] \
-        [cap xcsn 7 senn sx]]]
+        [cap xcsn 7 senn sx] \
+        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda]]]
 
 # name ports and probed nets
 set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
@@ -306,8 +306,11 @@ set wide {vss vdda}
 
 # Keep the CM sense node and the summing nodes clear of their neighbours. A
 # few femtofarads more on one side of the sense capacitors turns output swing
-# into a CM error, and on one input, the tails' CM step into a held error.
-set quiet {sx inp inn}
+# into a CM error, and on one input, the tails' CM step into a held error. The
+# reset phases swing 3.3 V, so they keep the same clearance, and their two
+# switches sit on either side of the sense capacitors, so that their kicks on
+# the sense node cancel.
+set quiet {sx inp inn rst rst_b}
 
 # Shield the summing nodes too. The sense node takes no shield, because
 # capacitance to ground there divides the CM loop's gain.
