@@ -63,7 +63,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # convert four DC levels on transistors at the typical corner, printing progress and the codes
-convert: rtl
+convert: rtl layout
 	$(PYTHON) benches/convert.py
 
 # OTA gm and tail headroom against input CM at ss, tt and ff (recorded in doc/ota_gm_sweep.rst)

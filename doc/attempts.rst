@@ -31,6 +31,16 @@ kept 49 to 52 degrees of margin in the reset configuration turned that into
    (``doc/failures/cm-feedforward-miss.rst``). ``sha_cm``, rebuilt to judge
    every hold after a 2 us warm-up: 24.3 mV at worst (ff, vicm 2.5 V), 18.1 mV
    at tt and 10.7 mV at ss, in the full run at commit c9e0217. The row is met.
+5. The drawn core in the SHA and the MDAC. First drawn, with the reset
+   switches' tracks beside the sense node's: 44.3 mV at ss (vicm 2.0 V
+   point), with a constant +25 mV at every ss point, from the reset phases
+   kicking the sense node through 2.4 and 0.5 fF of wiring. With those tracks
+   kept clear and the two switches on either side of the sense capacitors
+   (``doc/layout.rst``), full run at commit e78fb64: 27.6 mV at worst (tt,
+   2.5 V point), 13.3 mV at ss and 26.9 mV at ff. The row is met, with less
+   margin than on the schematic, because the sense node's 77 fF of wiring
+   lowers the CM loop's gain and the error grows at the ends of the input CM
+   range.
 
 ota_offset_sigma (at most 3 mV)
 -------------------------------
@@ -50,8 +60,11 @@ so their transconductance was close to that of the input pair.
 4. With the steered folding sources the sinks carry at most 300 uA at tt, and
    are 150 by 2.5 um. ``signoff sim signoff/ota.toml ota_offset`` on the
    schematic at commit c9e0217: 2.30, 1.44 and 1.67 mV at vicm 0.5, 1.5 and
-   2.5 V. The row is met on the schematic; it is judged on the extracted core,
-   which is not drawn yet.
+   2.5 V. The row is met on the schematic.
+5. The drawn core, fingers joined with the kit's ``mult`` so that mismatch
+   scales with each device's total area. ``signoff run signoff/ota.toml`` at
+   commit e78fb64: 2.28, 1.49 and 1.87 mV. The row is met on the extracted
+   core.
 
 convert_corners (at most 1 LSB)
 -------------------------------
@@ -65,3 +78,10 @@ convert_corners (at most 1 LSB)
    240 by 3 um and the cascode bias was split for a 1.0 V output. OTA DC gain
    at rest 72.9 dB or more at every corner (``ota_gain``). Full run at commit
    c9e0217: 0 LSB at ff and ss, 1 LSB at tt (vicm 0.5 V). The row is met.
+3. The drawn core. On the first extracted netlist, whose merged fingers
+   carried their junctions twice and whose OTA inputs had unequal wiring,
+   ``adc_dc`` at tt gave 2 LSB at vicm 0.5 V. With the junctions right, the
+   unequal input wiring still left 9.2 mV of SHA hold error at ff
+   (``sha_cm_ends``). With the inputs balanced
+   (``doc/failures/summing-node-balance.rst``), full run at commit e78fb64:
+   0 LSB at tt and ss, 1 LSB at ff (vicm 2.5 V). The row is met.

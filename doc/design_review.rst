@@ -165,6 +165,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``cm_feedforward_error`` of ``signoff/ota.toml``. ``sha_cm`` at ff,
        2.5 V point (2.25 to 2.5 V and the jump): 24.3 mV, and 24.3 mV at worst
        over every point and corner (full ``signoff run`` at commit c9e0217).
+       With the extracted core (full runs at commit e78fb64):
+       ``cm_feedforward_error`` 13.0, 5.7 and 19.9 mV at tt, ss and ff, and
+       ``sha_cm`` 27.6 mV at worst (tt, 2.5 V point), 13.3 mV at ss and
+       26.9 mV at ff.
    * - V3
      - The OTA's DC gain in hold fell to 52 to 54 dB at ff, which gave 5 to
        9 mV of hold error and 3 to 4 LSB on ``convert_corners``.
@@ -179,7 +183,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        62.6 dB at ff and an input CM of 0.5 V, 69.9 dB or more elsewhere.
        ``adc_dc`` at ff: codes 499, 12, 320 and 191 at every vicm, 0 LSB;
        ``sha_cm`` hold error at the +-0.95 V levels 2.15 mV at worst, at ff
-       (full run at commit c9e0217).
+       (full run at commit c9e0217). With the extracted core (commit
+       e78fb64): 73.3 dB or more at rest, 63.0 dB at full scale at ff and
+       0.5 V; ``convert_corners`` 1 LSB at ff (vicm 2.5 V) and 0 LSB at tt
+       and ss; ``sha_cm`` hold error 2.0 mV at worst, at ff.
    * - V4
      - ``ota_offset_sigma`` was 3.14 mV at vicm 0.5 V, where the 80 by 2 um
        sinks carried 450 uA.
@@ -188,8 +195,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        (375 um2).
      - ``signoff sim signoff/ota.toml ota_offset`` on the schematic (commit
        c9e0217): 2.30, 1.44 and 1.67 mV at vicm 0.5, 1.5 and 2.5 V, under the
-       2.45 mV that the drawn core must start from. The row is judged on the
-       extracted core, which is not drawn yet (``signoff/pending``).
+       2.45 mV that the drawn core must start from. On the extracted core
+       (``signoff run signoff/ota.toml`` at commit e78fb64): 2.28, 1.49 and
+       1.87 mV; the row is met.
    * - V5
      - A CI run took 213 CPU-minutes. An ``adc_dc`` run took twice the
        timepoints per simulated microsecond of ``sha_cm``, and the detector
@@ -204,9 +212,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``adc_dc`` 6.7 to 2.2 CPU-minutes a run with the same codes, ``wake``
        9.0 to 3.0 with the same first code, ``power`` 5.3 to 1.8 with 8.10 mW
        both times. ``sha_cm_ends`` (commit 33ead44) takes 0.8 CPU-minutes at
-       tt and 1.1 at ss. Its row misses at 48.4 mV at tt without the fault and
-       reads 806 mV with it, so the fault stands in ``signoff/pending`` until
-       the row is met.
+       tt and 1.1 at ss. With the extracted OTA (full run at commit e78fb64)
+       the sign-off of ``signoff/adc.toml`` takes 140 CPU-minutes, the longest
+       run 4.3 (``sha_cm``), and the detector fault, planted in the schematic
+       and the layout script alike, is caught on ``sha_output_cm_ends`` in
+       91 s.
    * - V6
      - ``pd`` reported 8.4 to 12.4 uA of VDDA current in power-down with CLK
        running, from an unknown source.

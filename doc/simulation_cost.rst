@@ -173,3 +173,72 @@ bench's row at each corner instead of the 15 runs of ``sha_cm``, add about 3
 each. This is an estimate of about 165 CPU-minutes for the whole CI on the
 schematic, not a measurement. The longest single run measured here is
 ``sha_cm`` at ss, vicm 1.5 V, with 3.4 CPU-minutes, against 15 allowed.
+
+With the extracted OTA
+----------------------
+
+The drawn OTA has 442 fingers. Extracted one device per finger, as
+``signoff extract`` writes it, a ``sha_loop`` run took 6.2 CPU-minutes at tt
+against 1.4 on the schematic. ``make layout`` therefore joins each device's
+parallel fingers into one transistor with a multiplier (``doc/layout.rst``),
+and the OTA simulates 76 transistors and 891 wiring capacitors. The joined and
+the finger-by-finger netlists gave the same MDAC settling at ss (36.8 ns).
+
+The table gives the CPU time of each bench in the full ``signoff run
+signoff/adc.toml`` at commit e78fb64, eight runs at a time on eight cores,
+read as the wall time of each run from its folder (each ngspice run is one
+thread, and the run's total of 140 CPU-minutes agrees with the sum of the
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``sha_cm``
+     - 15
+     - 51.4
+     - 4.3
+   * - ``sha_loop``
+     - 15
+     - 23.3
+     - 2.3
+   * - ``adc_dc``
+     - 9
+     - 21.4
+     - 2.7
+   * - ``mdac_loop``
+     - 15
+     - 20.4
+     - 2.0
+   * - ``wake``
+     - 3
+     - 11.1
+     - 3.8
+   * - ``sha_cm_ends``
+     - 3
+     - 3.5
+     - 1.2
+   * - ``power``
+     - 1
+     - 2.3
+     - 2.3
+   * - ``mdac_settle``
+     - 3
+     - 1.7
+     - 0.6
+   * - ``pd``
+     - 3
+     - 0.6
+     - 0.2
+   * - detector fault (``sha_cm_ends`` rerun)
+     - 3
+     - about 3
+     -
+   * - ``signoff/ota.toml`` (layout checks, OTA rows, layout fault)
+     -
+     - 4.2
+     -
+

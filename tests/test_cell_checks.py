@@ -1,10 +1,13 @@
 """The cell-check record's judge on known, failing and garbled logs."""
 import sys
+import tomllib
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from cell_checks import judge  # noqa: E402
+from cell_checks import judge, netlists  # noqa: E402
 
 LOG = """Doing analysis at TEMP = 27.000000
 t_rise              =  6.65e-10 targ=  2.1e-07 trig=  2.1e-07
@@ -39,3 +42,20 @@ def test_judge_fails_a_row_that_signoff_reports_missed():
     _, failures = judge(LOG, 0, output)
     assert len(failures) == 1 and "mdac_settling" in failures[0]
     assert judge(LOG, 0, "row mdac_settling, met on the schematic: 33.1 ns\n")[1] == []
+
+
+def test_the_record_names_the_ota_netlist_that_the_configuration_gives(tmp_path):
+    config = tmp_path / "adc.toml"
+    config.write_text('[[cell]]\nname = "ota"\nlayout = "build/gds/ota.gds"\n')
+    assert "extracted" in netlists(config)
+    config.write_text('[[cell]]\nname = "ota"\nlayout = ""\n\n[[cell]]\nname = "comp"\nlayout = "x.gds"\n')
+    assert netlists(config) == "on the schematic"
+
+
+def test_a_garbled_or_missing_configuration_fails(tmp_path):
+    config = tmp_path / "adc.toml"
+    config.write_text('[[cell]\nname = "ota"\n')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        netlists(config)
+    with pytest.raises(OSError):
+        netlists(tmp_path / "none.toml")

@@ -30,43 +30,45 @@ design failure met.
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` at commit c9e0217 (18 minutes on
-eight cores, 114 CPU-minutes including the planted fault's rerun), all on the
-schematic with estimated wiring and the bias generator's own current; none is
-from the model or an extracted layout yet. Worst over the corners tt, ss and ff
-and over each row's `at` points. The OTA's own rows come from
-`signoff run signoff/ota.toml` at commit aedcdad on the schematic, since the
-core is not drawn yet.
+Figures from `signoff run signoff/adc.toml` at commit e78fb64 (20 minutes on
+eight cores, 140 CPU-minutes including the planted fault's rerun), with the
+drawn OTA core's extracted netlist (`doc/layout.rst`) in the SHA and the
+MDAC. The other blocks are simulated from their schematics, and the bias
+generator sets its own current. None is from the model. Worst over the corners
+tt, ss and ff and over each row's `at` points. The OTA's own rows and the
+layout checks come from `signoff run signoff/ota.toml` at the same commit
+(SIGNOFF PASS), also on the extracted core.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 24.3 mV | 18.1 | 10.7 | 24.3 | met |
-| sha_output_cm_ends (own row) | ≤ 30 mV | 24.3 mV | 17.8 | 10.1 | 24.3 | met |
-| sha_cm_loop_pm | ≥ 45° | 60.7° | 64.2 | 64.9 | 60.7 | met |
-| sha_dm_loop_pm | ≥ 45° | 75.2° | 75.9 | 78.1 | 75.2 | met |
-| mdac_cm_loop_pm | ≥ 45° | 56.3° | 60.3 | 63.0 | 56.3 | met |
-| mdac_dm_loop_pm | ≥ 45° | 76.5° | 77.3 | 79.0 | 76.5 | met |
-| mdac_settling | ≤ 70 ns | 32.6 ns | 23.2 | 32.6 | 18.6 | met |
-| convert_typical | ≤ 1 LSB | 1 LSB | 1 | | | met |
-| convert_corners | ≤ 1 LSB | 1 LSB | 1 | 0 | 0 | met |
-| bias_startup | ≤ 1.5 µs | 0.60 µs | 0.54 | 0.60 | 0.46 | met |
-| wake_first_code | ≤ 5 µs | 4.05 µs | 4.05 | 4.05 | 4.05 | met |
-| wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met |
-| supply_power | ≤ 14 mW | 8.17 mW | 8.17 | | | met |
-| powerdown_current | reported | 12.2 µA | 9.9 | 8.3 | 12.2 | stretch |
-| sha_output_cm_tight | ≤ 10 mV | 24.3 mV | 18.1 | 10.7 | 24.3 | stretch, missed |
-| logic_reset | 0 outputs | 0 | 0 | | | met |
-| ota_offset_sigma | ≤ 3 mV | 2.30 mV | 2.30 | | | met on the schematic; judged on the drawn core, not drawn yet |
-| ota_dc_gain (own row) | ≥ 69 dB | 72.9 dB | 78.3 | 80.6 | 72.9 | met on the schematic; as above |
-| cm_feedforward_error (own row) | ≤ 24 mV | 16.4 mV | 12.1 | 7.2 | 16.4 | met on the schematic; as above |
-| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 62.6 dB | 73.9 | 76.7 | 62.6 | stretch, missed at ff |
+| sha_output_cm | ≤ 30 mV | 27.6 mV | 27.6 | 13.3 | 26.9 | met, extracted |
+| sha_output_cm_ends (own row) | ≤ 30 mV | 27.7 mV | 27.7 | 10.3 | 26.9 | met, extracted |
+| sha_cm_loop_pm | ≥ 45° | 66.4° | 69.5 | 69.6 | 66.4 | met, extracted |
+| sha_dm_loop_pm | ≥ 45° | 75.1° | 75.6 | 77.3 | 75.1 | met, extracted |
+| mdac_cm_loop_pm | ≥ 45° | 64.8° | 67.8 | 67.1 | 64.8 | met, extracted |
+| mdac_dm_loop_pm | ≥ 45° | 76.1° | 76.8 | 78.2 | 76.1 | met, extracted |
+| mdac_settling | ≤ 70 ns | 37.3 ns | 26.2 | 37.3 | 21.3 | met, extracted |
+| convert_typical | ≤ 1 LSB | 0 LSB | 0 | | | met, extracted |
+| convert_corners | ≤ 1 LSB | 1 LSB | 0 | 0 | 1 | met, extracted |
+| bias_startup | ≤ 1.5 µs | 0.60 µs | 0.54 | 0.60 | 0.46 | met, schematic (bias) |
+| wake_first_code | ≤ 5 µs | 4.05 µs | 4.05 | 4.05 | 4.05 | met, extracted |
+| wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met, extracted |
+| supply_power | ≤ 14 mW | 7.92 mW | 7.92 | | | met, extracted |
+| powerdown_current | reported | 12.2 µA | 9.9 | 8.3 | 12.2 | stretch, extracted |
+| sha_output_cm_tight | ≤ 10 mV | 27.6 mV | 27.6 | 13.3 | 26.9 | stretch, missed |
+| logic_reset | 0 outputs | 0 | 0 | | | met, RTL |
+| ota_offset_sigma | ≤ 3 mV | 2.28 mV | 2.28 | | | met, extracted (vicm 0.5 V; 1.49 and 1.87 mV at 1.5 and 2.5 V) |
+| ota_dc_gain (own row) | ≥ 69 dB | 73.3 dB | 78.7 | 80.8 | 73.3 | met, extracted |
+| cm_feedforward_error (own row) | ≤ 24 mV | 19.9 mV | 13.0 | 5.7 | 19.9 | met, extracted |
+| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 63.0 dB | 72.4 | 75.4 | 63.0 | stretch, missed at ff |
+| core_area | reported | 74,825 µm² | | | | stretch, drawn core |
 | model_sndr, model_agreement, logic_bench, flow_* | | | | | | not built |
-| model_dnl_mismatch, core_area | | | | | | stretch, not built |
+| model_dnl_mismatch | | | | | | stretch, not built |
 
 Supply power counts the analog core, the level shifters and the logic output
 buffers on transistors; the sequencer itself runs as RTL and its power is not
 in the figure. The power-down current is taken with CLK running; with CLK
-stopped it is 0.001 to 0.063 µA, and `doc/powerdown_current.rst` shows that
+stopped it is 0.002 to 0.065 µA, and `doc/powerdown_current.rst` shows that
 the rest is the clock path. The offset is the sigma of 30 fixed-seed mismatch
 samples at tt. `signoff/pending` gives the reason for every open row, and
 `doc/attempts.rst` the attempts made on them. `doc/crossings.rst` records each
@@ -74,10 +76,12 @@ block's shortest bench at the crossings of the specification's ranges
 (`make crossings`).
 
 The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
-to 1, and take steps of at most 5 ns between clock edges. An `adc_dc` run
-takes about 2.2 CPU-minutes at tt instead of 6.7 with the same codes, and a
-`wake` run 3.0 instead of 9.0. `doc/simulation_cost.rst` has the profile and a
-table for each bench.
+to 1, and take steps of at most 5 ns between clock edges. The extracted OTA
+joins each device's parallel fingers into one transistor with a multiplier,
+so it simulates 76 transistors, as the schematic does, not 442. An `adc_dc`
+run takes about 2.4 CPU-minutes with the extracted OTA, and the longest run of
+the sign-off takes 4.3. `doc/simulation_cost.rst` has the profile and the
+CPU time of each bench.
 
 ## Sign-off
 
@@ -95,8 +99,9 @@ transfer:
 
     make setup convert
 
-The conversion takes about 2.5 CPU-minutes and 2.5 minutes of wall time on one
-core. While it runs it prints the simulated time every microsecond and each
+`make convert` first draws the OTA core and extracts it (`make layout`, a few
+seconds in Magic), so that the conversion runs on the extracted OTA. The
+conversion takes about 3 CPU-minutes and 3 minutes of wall time on one core. While it runs it prints the simulated time every microsecond and each
 code as the sequencer gives it, and at the end the CPU and wall time and the
 codes against the ideal transfer. `make setup` adds the time pip takes to
 install the packages of `requirements.txt`, which depends on the network.
@@ -116,11 +121,13 @@ crossings of the specification's ranges (`signoff/crossings/`) and records
 them in `doc/crossings.rst`, failures too (about 40 CPU-minutes, six runs at a
 time). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
 corner while you design; `signoff/ota.toml` holds the OTA core's own benches
-and rows.
+and rows, its layout checks and its layout fault. `make layout` builds
+`build/gds/ota.gds` and the extracted netlist `build/pex/ota.spice`, and
+`make layout-png` redraws `doc/plots/ota_layout.png` (`doc/layout.rst`).
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys, Python 3
-with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT`, all of which the
-machine kind provides; `make setup` installs the Python packages of
-`requirements.txt`.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys, Magic,
+Netgen, KLayout, Python 3 with numpy and pytest, and the SKY130 PDK under
+`$PDK_ROOT`, all of which the machine kind provides; `make setup` installs the
+Python packages of `requirements.txt`.
