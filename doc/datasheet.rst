@@ -232,6 +232,20 @@ The OTA rows are judged on the extracted core alone (``signoff/ota.toml``),
 the bias rows on the bias generator's schematic, and every other row on the
 whole converter, or on the SHA or MDAC level, with the extracted OTA.
 
+Corners and crossings
+---------------------
+
+The rows hold at tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and
+capacitors) and ff (3.6 V, 105 C, low). ``make crossings`` runs each block's
+shortest bench once at six crossings of these ranges (``doc/crossings.rst``,
+commit 53c873e, extracted OTA). At every crossing the bias generator, the MDAC
+(34.2 ns to settle at worst), the comparators, level shifters, clock generator
+and switch drivers work, and the enables keep 101 ns of setup. The SHA's
+output CM reaches 43.7 mV at ff, -40 C and VDDA 3.6 V, the OTA's DC gain at
+rest falls to 68.9 dB at ff, 105 C and VDDA 3.0 V, and the CM feed-forward
+error reaches 32.8 mV at ff, 105 C with high passives. These misses are
+listed in ``signoff/pending``.
+
 Curves
 ------
 

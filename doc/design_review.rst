@@ -65,10 +65,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - Enables are launched half a period ahead and latched in ``swdrv`` during
        the opposite phase.
      - ``enables`` through ``make crossings`` (``doc/crossings.rst``, commit
-       998be8c): at ss, -40 C, VDDA 3.6 V and VDDD 1.62 V every enable reaches
-       its latch 101.1 ns before the latch closes, and the input and residue
-       switches never conduct together; the other five crossings give 101 to
-       102.6 ns.
+       53c873e, extracted OTA): at ss, -40 C, VDDA 3.6 V and VDDD 1.62 V every
+       enable reaches its latch 101.2 ns before the latch closes, and the input
+       and residue switches never conduct together; the other five crossings
+       give 101.1 to 102.8 ns.
    * - R6
      - After a hold at vicm 0.5 V the SHA capacitors carry CM charge that kicks
        the MDAC's output CM by 0.4 V in period 1.
