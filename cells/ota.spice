@@ -1,4 +1,5 @@
 * Wide-common-mode folded-cascode OTA
+* Junction areas assume 10 um fingers with shared diffusion unless noted.
 .subckt ota inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss
 
 * bias from the 10 uA input

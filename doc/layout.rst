@@ -76,7 +76,8 @@ inner nets that benches probe (``sx``, ``vt``, ``ps``, ``ns``).
 Three groups of nets are drawn with care, because the design is sensitive to
 their wiring:
 
-- The sense node ``sx`` keeps four track pitches of clearance. Its coupling to
+- The sense node ``sx`` runs in a slot five track pitches wide, about 1.7 um
+  from its neighbours. Its coupling to
   the two sense inputs differs by 3.1 fF, against 200 fF of sense capacitors.
 - The summing nodes ``inp`` and ``inn`` are shielded by VSS on both sides,
   their tracks span the same length in every channel, and every stub runs to
@@ -94,13 +95,13 @@ Extracted netlist
 -----------------
 
 ``layout/extract.tcl`` extracts the flattened cell with capacitance only, one
-device per finger, and ``layout/merge_fingers.py`` joins fingers with the
-same nets, width and length into one device with ``m`` (and the kit's
-``mult``, so that mismatch scales with the total gate area). The two OTAs of
-the converter then simulate 76 transistors each, not 442, with the same
-widths, junctions and wiring capacitance. ``signoff`` checks that this
-netlist matches the schematic and holds Magic's capacitance
-(``doc/failures/extraction-finger-merge.rst``).
+device per finger, and ``layout/merge_fingers.py`` joins fingers with the same
+nets, width and length into one device with ``m`` (and the kit's ``mult``, so
+that mismatch scales with the total gate area). The two OTAs of the converter
+then simulate 76 transistors each (the schematic's 72 and four groups of
+shorted dummies), not 448, with the same widths, junctions and wiring
+capacitance. ``signoff`` checks that this netlist matches the schematic and
+holds Magic's capacitance (``doc/failures/extraction-finger-merge.rst``).
 
 Wiring capacitance of the nets that set the OTA's speed and accuracy, from
 ``signoff extract`` of the layout at commit e78fb64:

@@ -177,11 +177,11 @@ schematic, not a measurement. The longest single run measured here is
 With the extracted OTA
 ----------------------
 
-The drawn OTA has 442 fingers. Extracted one device per finger, as
-``signoff extract`` writes it, a ``sha_loop`` run took 6.2 CPU-minutes at tt
-against 1.4 on the schematic. ``make layout`` therefore joins each device's
+The drawn OTA has 448 fingers (442 in its first version). Extracted one
+device per finger, as ``signoff extract`` writes it, a ``sha_loop`` run of
+the first version took 6.2 CPU-minutes at tt against 1.4 on the schematic. ``make layout`` therefore joins each device's
 parallel fingers into one transistor with a multiplier (``doc/layout.rst``),
-and the OTA simulates 76 transistors and 891 wiring capacitors. The joined and
+and the OTA simulates 76 transistors and 884 wiring capacitors. The joined and
 the finger-by-finger netlists gave the same MDAC settling at ss (36.8 ns).
 
 The table gives the CPU time of each bench in the full ``signoff run

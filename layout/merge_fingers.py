@@ -78,7 +78,8 @@ def join(lines):
         if count > 1:
             line += f" m={count} mult={count}"
         devices.append(line + "\n")
-    return others, devices
+    fingers = sum(group["count"] for group in groups.values())
+    return others, devices, fingers
 
 
 def main(source, target):
@@ -87,12 +88,11 @@ def main(source, target):
     if not any(line.startswith(".subckt ota ") for line in lines):
         sys.exit(f"{source}: no .subckt ota")
     try:
-        others, devices = join(lines)
+        others, devices, fingers = join(lines)
     except ValueError as error:
         sys.exit(f"{source}: {error}")
     if not devices:
         sys.exit(f"{source}: no transistors")
-    fingers = sum(line.startswith("X") for line in lines) - sum(line.startswith("X") for line in others)
     ends = [index for index, line in enumerate(others) if line.startswith(".ends")]
     if not ends:
         sys.exit(f"{source}: no .ends")

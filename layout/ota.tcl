@@ -309,7 +309,7 @@ set wide {vss vdda}
 # into a CM error, and on one input, the tails' CM step into a held error. The
 # reset phases swing 3.3 V, so they keep the same clearance, and their two
 # switches sit on either side of the sense capacitors, so that their kicks on
-# the sense node cancel.
+# the sense node nearly cancel.
 set quiet {sx inp inn rst rst_b}
 
 # Shield the summing nodes too. The sense node takes no shield, because

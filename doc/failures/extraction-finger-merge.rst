@@ -15,6 +15,7 @@ Fix: ``layout/extract.tcl`` extracts the flattened cell finger by finger, and
 into one device with ``m`` (and the kit's ``mult``, which scales mismatch),
 carrying one finger's share of their summed junctions. The totals of width,
 junction area and perimeter agree with ``signoff extract`` within 1%, and the
-MDAC settled in 36.8 ns at ss with either netlist of the same layout. Extracted finger by finger,
-the two OTAs carry 442 transistors each and a ``sha_loop`` run costs 4.4 times
-the CPU time of the schematic.
+MDAC settled in 36.8 ns at ss with either netlist of the same layout. Extracted
+finger by finger, the two OTAs of the first drawn version carried 442
+transistors each and a ``sha_loop`` run costs 4.4 times the CPU time of the
+schematic.

@@ -11,8 +11,9 @@ ran beside the ``sx`` track for about 140 um in two channels and up a spine
 column. The sense capacitors then weighted the outputs about 135 to 105 fF,
 so the CMFB read part of the differential output as common mode.
 
-Fix: the reset switches sit between the two sense capacitors, raised to the
-channel they use, and the ``sx`` track and spine column keep four track
-pitches of clearance. The coupling is now 7.0 fF to ``senp`` and 5.2 fF to
-``senn`` (``signoff extract``), the rest being the switches' own drain
-wiring.
+Fix: the reset switches sit in the row of the sense capacitors, one on either
+side of them, raised to the channel they use, and the ``sx`` track runs in a
+slot five track pitches wide, about 1.7 um from its neighbours, as does its
+spine column. The coupling is now 8.3 fF to ``senp`` and 5.2 fF to ``senn``
+(``signoff extract`` at commit e78fb64), the rest being the switches' own
+drain wiring.

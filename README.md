@@ -77,11 +77,11 @@ block's shortest bench at the crossings of the specification's ranges
 
 The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
 to 1, and take steps of at most 5 ns between clock edges. The extracted OTA
-joins each device's parallel fingers into one transistor with a multiplier,
-so it simulates 76 transistors, as the schematic does, not 442. An `adc_dc`
-run takes about 2.4 CPU-minutes with the extracted OTA, and the longest run of
-the sign-off takes 4.3. `doc/simulation_cost.rst` has the profile and the
-CPU time of each bench.
+joins each device's parallel fingers into one transistor with a multiplier, so
+it simulates 76 transistors (the schematic's 72 and four groups of shorted
+dummies), not 448. An `adc_dc` run takes about 2.4 CPU-minutes with the
+extracted OTA, and the longest run of the sign-off takes 4.3.
+`doc/simulation_cost.rst` has the profile and the CPU time of each bench.
 
 ## Sign-off
 
