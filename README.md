@@ -100,11 +100,13 @@ transfer:
     make setup convert
 
 `make convert` first draws the OTA core and extracts it (`make layout`, a few
-seconds in Magic), so that the conversion runs on the extracted OTA. The
-conversion takes about 3 CPU-minutes and 3 minutes of wall time on one core. While it runs it prints the simulated time every microsecond and each
-code as the sequencer gives it, and at the end the CPU and wall time and the
-codes against the ideal transfer. `make setup` adds the time pip takes to
-install the packages of `requirements.txt`, which depends on the network.
+seconds in Magic), so that the conversion runs on the extracted OTA. In a fresh
+clone of commit dbcd654 with an empty HOME the conversion took 3.2 CPU-minutes
+and 3.7 minutes of wall time, with a CI run sharing the machine. While it runs
+it prints the simulated time every microsecond and each code as the sequencer
+gives it, and at the end the CPU and wall time and the codes against the ideal
+transfer. `make setup` adds the time pip takes to install the packages of
+`requirements.txt`, which depends on the network.
 
 Run the tests (measurement code and the sequencer's testbenches):
 
