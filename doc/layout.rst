@@ -88,8 +88,9 @@ their wiring:
   clearance as ``sx``. Their switches sit on either side of the sense
   capacitors, so their couplings to ``sx`` (1.6 and 1.3 fF) nearly cancel.
 
-The notes ``doc/failures/sense-node-coupling.rst`` and
-``doc/failures/summing-node-balance.rst`` record why.
+The notes ``doc/failures/sense-node-coupling.rst``,
+``doc/failures/summing-node-balance.rst`` and
+``doc/failures/reset-phase-kick.rst`` record why.
 
 Extracted netlist
 -----------------

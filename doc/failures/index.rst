@@ -33,4 +33,5 @@ Each note records one failure met while designing adc9, its cause and its fix.
    extraction-finger-merge
    sense-node-coupling
    summing-node-balance
+   reset-phase-kick
    tool-traps
