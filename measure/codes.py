@@ -53,3 +53,21 @@ def code_error(codes, inputs, vref=1.0):
             raise DataError(f"{code!r} is not a 9-bit code")
         errors.append(abs(int(code) - ideal_code(vd, vref)))
     return int(np.max(errors))
+
+
+def code_array(codes):
+    """Codes as an integer array, refusing anything that is not a 9-bit code."""
+    try:
+        array = np.asarray(codes)
+    except (TypeError, ValueError) as error:
+        raise DataError("the codes are not a flat list of numbers") from error
+    if array.ndim != 1 or array.size == 0:
+        raise DataError("the codes must be a flat, non-empty list")
+    if array.dtype.kind not in "iuf":
+        raise DataError(f"codes of type {array.dtype} are not numbers")
+    if not np.all(np.isfinite(array)):
+        raise DataError("a code is not finite")
+    bad = (array != np.floor(array)) | (array < 0) | (array > FULL)
+    if bad.any():
+        raise DataError(f"{array[bad][0].item()!r} is not a 9-bit code")
+    return array.astype(int)
