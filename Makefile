@@ -50,6 +50,17 @@ rtl-cells: | $(RTL_BUILD)
 cosim-smoke: $(RTL_BUILD)/adc_seq_cosim.vvp
 	$(NGSPICE) -b benches/cosim_smoke.sp
 
+# Real-number model of the converter
+MODEL_BUILD := build/model
+MODEL_SOURCES := model/adc9_params.sv model/adc9_sha.sv model/adc9_mdac.sv model/adc9_comp.sv \
+	model/adc9_bias.sv model/adc9_analog.sv model/adc9_model.sv $(RTL_SEQ)
+
+$(MODEL_BUILD):
+	mkdir -p $@
+
+$(MODEL_BUILD)/tb_model.vvp: model/tb_model.sv $(MODEL_SOURCES) | $(MODEL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_model -o $@ $(MODEL_SOURCES) model/tb_model.sv
+
 # Project tests and the main job
 PYTHON ?= python3
 
