@@ -58,11 +58,11 @@ def write_deck(corner, name, body, levels=False, params=""):
 
 
 def run_ngspice(corner, deck):
-    """Run one deck in the corner's folder, one thread; return its output."""
+    """Run one deck in its own folder, one thread; return its output."""
     print(f"running {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                             capture_output=True, text=True, timeout=1800)
-    log = corner.folder / (deck.stem + ".log")
+    log = deck.parent / (deck.stem + ".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stderr:
         raise DataError(f"{deck.name} failed, see {log.name}")
