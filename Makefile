@@ -117,3 +117,8 @@ build/pex/ota.spice: build/gds/ota.gds layout/extract.tcl layout/merge_fingers.p
 
 layout-png: build/gds/ota.gds
 	$(PYTHON) doc/plots/layout_png.py build/gds/ota.gds
+
+# Sequencer through ORFS on sky130hd, printing its routing, slack and power figures
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
