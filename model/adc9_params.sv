@@ -131,7 +131,8 @@ package adc9_params;
         rest = "";
         value = 0.0;
         converted = $sscanf(word, "%f%s", value, rest);
-        // Verilator returns -1 rather than 1 when the input ends after the number
+        // Accept -1 as well as 1, which is what Verilator returns when the input ends
+        // right after the number
         ok = converted != 0 && rest.len() == 0;
     endtask
 
