@@ -35,9 +35,29 @@ $(RTL_VERILATED): $(RTL_SEQ) | $(RTL_BUILD)
 $(RTL_BUILD)/tb_%.vvp: tests/rtl/tb_%.sv $(RTL_SEQ) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_$* -o $@ $< $(RTL_SEQ)
 
-test-rtl: $(RTL_BUILD)/tb_reset.vvp $(RTL_BUILD)/tb_adc_seq.vvp
+# Real-number model of the converter
+MODEL_BUILD := build/model
+MODEL_SOURCES := model/adc9_params.sv model/adc9_sha.sv model/adc9_mdac.sv model/adc9_comp.sv \
+	model/adc9_bias.sv model/adc9_analog.sv model/adc9_model.sv $(RTL_SEQ)
+
+$(MODEL_BUILD):
+	mkdir -p $@
+
+$(MODEL_BUILD)/tb_model.vvp: model/tb_model.sv $(MODEL_SOURCES) | $(MODEL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_model -o $@ $(MODEL_SOURCES) model/tb_model.sv
+
+# Sequencer around the analog model, which loads model/params/ideal.txt from the project root
+$(RTL_BUILD)/tb_logic.vvp: tests/rtl/tb_logic.sv $(MODEL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_logic -o $@ $(MODEL_SOURCES) tests/rtl/tb_logic.sv
+
+$(RTL_BUILD)/tb_logic_verilator/Vtb_logic: tests/rtl/tb_logic.sv $(MODEL_SOURCES) | $(RTL_BUILD)
+	$(VERILATOR) --binary --timing -j 1 --top-module tb_logic -Mdir $(RTL_BUILD)/tb_logic_verilator \
+		$(MODEL_SOURCES) tests/rtl/tb_logic.sv
+
+test-rtl: $(RTL_BUILD)/tb_reset.vvp $(RTL_BUILD)/tb_logic.vvp $(RTL_BUILD)/tb_logic_verilator/Vtb_logic
 	$(VVP) -n $(RTL_BUILD)/tb_reset.vvp
-	$(VVP) -n $(RTL_BUILD)/tb_adc_seq.vvp
+	$(VVP) -n $(RTL_BUILD)/tb_logic.vvp
+	$(RTL_BUILD)/tb_logic_verilator/Vtb_logic
 
 # Quick cell count in sky130_fd_sc_hd, without the power-gating cells that the flow leaves out
 rtl-cells: | $(RTL_BUILD)
@@ -49,17 +69,6 @@ rtl-cells: | $(RTL_BUILD)
 
 cosim-smoke: $(RTL_BUILD)/adc_seq_cosim.vvp
 	$(NGSPICE) -b benches/cosim_smoke.sp
-
-# Real-number model of the converter
-MODEL_BUILD := build/model
-MODEL_SOURCES := model/adc9_params.sv model/adc9_sha.sv model/adc9_mdac.sv model/adc9_comp.sv \
-	model/adc9_bias.sv model/adc9_analog.sv model/adc9_model.sv $(RTL_SEQ)
-
-$(MODEL_BUILD):
-	mkdir -p $@
-
-$(MODEL_BUILD)/tb_model.vvp: model/tb_model.sv $(MODEL_SOURCES) | $(MODEL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_model -o $@ $(MODEL_SOURCES) model/tb_model.sv
 
 # Project tests and the main job
 PYTHON ?= python3

@@ -2,7 +2,9 @@
 
 import math
 import re
+import shutil
 import subprocess
+import sys
 from fractions import Fraction
 from pathlib import Path
 
@@ -104,15 +106,25 @@ def test_reset_bench(built):
     assert len(unknown) >= 4 and sum(unknown) == 0
 
 
-def test_sequencer_bench(built):
-    assert run("make", "build/rtl/tb_adc_seq.vvp").returncode == 0
-    result = run("vvp", "-n", "build/rtl/tb_adc_seq.vvp")
+def check_sequencer_bench(result):
     passed, failed = bench_summary(result.stdout)
     codes = re.search(r"(\d+) codes checked, (\d+) edge faults, (\d+) gate clashes", result.stdout)
     assert result.returncode == 0
     assert failed == 0 and passed > 0
-    assert codes and int(codes.group(1)) >= 200
+    assert re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
+    assert codes and int(codes.group(1)) >= 1200
     assert int(codes.group(2)) == 0 and int(codes.group(3)) == 0
+
+
+def test_sequencer_bench(built):
+    assert run("make", "build/rtl/tb_logic.vvp").returncode == 0
+    check_sequencer_bench(run("vvp", "-n", "build/rtl/tb_logic.vvp"))
+
+
+def test_sequencer_bench_in_verilator(built):
+    image = "build/rtl/tb_logic_verilator/Vtb_logic"
+    assert run("make", image).returncode == 0
+    check_sequencer_bench(run(image))
 
 
 def test_make_test_rtl(built):
@@ -120,8 +132,36 @@ def test_make_test_rtl(built):
     summaries = [SUMMARY.match(line.strip()) for line in result.stdout.splitlines()]
     summaries = [m for m in summaries if m]
     assert result.returncode == 0
-    assert len(summaries) == 2
+    assert len(summaries) == 3
     assert all(int(m.group(2)) == 0 for m in summaries)
+
+
+# Bench runner and the planted fault
+
+FIGURE = re.compile(r"^(unknown_outputs|failures) = (\d+)$", re.MULTILINE)
+
+
+def test_logic_runner_prints_both_figures():
+    result = run("python3", "benches/logic.py")
+    assert result.returncode == 0
+    assert dict(FIGURE.findall(result.stdout)) == {"unknown_outputs": "0", "failures": "0"}
+    assert "FATAL" not in result.stdout
+
+
+def test_logic_bench_finds_the_planted_fault(tmp_path):
+    for folder in ("rtl", "model", "benches", "tests/rtl", "tests/faults"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    with open(ROOT / "tests/faults/logic_rsd_last_term.patch") as patch_file:
+        patched = subprocess.run(["patch", "-p1"], cwd=tmp_path, stdin=patch_file,
+                                 capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    result = subprocess.run([sys.executable, "benches/logic.py"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    print(result.stdout[-3000:])
+    figures = dict(FIGURE.findall(result.stdout))
+    print("failures with the fault:", figures.get("failures"))
+    assert result.returncode == 0
+    assert int(figures["failures"]) > 0
 
 
 def test_cell_count():

@@ -1,32 +1,51 @@
-// Sequencer testbench with an ideal residue model
+// Sequencer testbench around the analog model
 `timescale 1ns/1ps
 
-module tb_adc_seq;
+module tb_logic;
 
     localparam real ClockPeriod = 200.0;
     localparam real Vref        = 1.0;
-    localparam real Threshold   = 0.25 * Vref;
-    localparam real Swing       = 1.25 * Vref;
-    localparam int  SweepPoints = 240;
-    localparam real SweepSpan   = 1.15 * Vref;
+    localparam int  SweepPoints = 1200;
+    localparam real SweepSpan   = 1.1 * Vref;
 
-    logic       clk    = 1'b0;
-    logic       pd     = 1'b1;
-    logic       biasok = 1'b0;
-    logic       comp_h = 1'b0;
-    logic       comp_l = 1'b0;
+    import adc9_params::load;
+
+    logic       clk         = 1'b0;
+    logic       pd          = 1'b1;
+    logic       bias_allow  = 1'b0;
+    logic       gross_fault = 1'b0;
+    real        x           = 0.0;
+    logic       model_biasok, comp_h, comp_l;
     logic       en_in, en_res, en_amp, en_ms, valid;
     logic [8:0] d;
+    string      params_path;
+
+    // The bench can hold biasok low, and can pull comp_l low under comp_h
+    wire biasok       = model_biasok && bias_allow;
+    wire comp_l_logic = comp_l && !(gross_fault && comp_h);
 
     int passed = 0;
     int failed = 0;
+
+    adc9_analog analog (
+        .clk    (clk),
+        .pd     (pd),
+        .en_in  (en_in),
+        .en_res (en_res),
+        .en_amp (en_amp),
+        .en_ms  (en_ms),
+        .vin    (x),
+        .comp_h (comp_h),
+        .comp_l (comp_l),
+        .biasok (model_biasok)
+    );
 
     adc_seq dut (
         .clk    (clk),
         .pd     (pd),
         .biasok (biasok),
         .comp_h (comp_h),
-        .comp_l (comp_l),
+        .comp_l (comp_l_logic),
         .en_in  (en_in),
         .en_res (en_res),
         .en_amp (en_amp),
@@ -55,67 +74,12 @@ module tb_adc_seq;
         return int'(level);
     endfunction
 
-    function automatic real clip(input real v);
-        if (v > Swing)  return Swing;
-        if (v < -Swing) return -Swing;
-        return v;
-    endfunction
+    // Count phi1 phases that gate both the input and the residue
+    int gate_clash = 0;
 
-    // Analog side
-    //
-    // swdrv latches each phi1 enable while clk is low and each phi2 enable while clk is
-    // high, so the model takes them at the edge that closes the latch. Any value that was
-    // not produced by a correctly gated phase is marked invalid, and the comparators then
-    // give random decisions.
-    real    x          = 0.0;
-    real    sha_out    = 0.0;
-    bit     sha_ok     = 1'b0;
-    real    mdac_in    = 0.0;
-    bit     mdac_ok    = 1'b0;
-    bit     comp_ok    = 1'b0;
-    bit     gate_in    = 1'b0;
-    bit     gate_res   = 1'b0;
-    bit     gate_amp   = 1'b0;
-    bit     gate_ms    = 1'b0;
-    int     seed       = 20261221;
-    int     gate_clash = 0;
-    bit     gross_fault = 1'b0;
-
-    always @(posedge clk) begin
-        gate_in  <= en_in;
-        gate_res <= en_res;
-        gate_amp <= en_amp;
-        if (gate_ms) begin
-            mdac_in <= sha_out;
-            mdac_ok <= sha_ok;
-        end
-        comp_ok <= sha_ok;
-        if (sha_ok) begin
-            comp_h <= sha_out > Threshold;
-            comp_l <= sha_out > -Threshold && !(gross_fault && sha_out > Threshold);
-        end else begin
-            comp_h <= $random(seed);
-            comp_l <= $random(seed);
-        end
-    end
-
-    always @(negedge clk) begin
-        real reference;
-        reference = comp_h ? Vref : (comp_l ? 0.0 : -Vref);
-        gate_ms <= en_ms;
-        if (gate_in && gate_res) begin
+    always @(posedge clk)
+        if (en_in && en_res)
             gate_clash++;
-            sha_ok <= 1'b0;
-        end else if (gate_in) begin
-            sha_out <= clip(x);
-            sha_ok  <= 1'b1;
-        end else if (gate_res) begin
-            sha_out <= clip(2.0 * mdac_in - reference);
-            sha_ok  <= gate_amp && mdac_ok && comp_ok;
-        end else begin
-            sha_ok  <= 1'b0;
-        end
-    end
 
     // Reference sequence
     //
@@ -140,6 +104,7 @@ module tb_adc_seq;
     realtime    release_time   = 0.0;
     realtime    first_valid    = 0.0;
     int         first_valid_edge = 0;
+    int         invalid_decisions = 0;
     event       launch;
 
     function automatic bit ref_start_next();
@@ -153,8 +118,9 @@ module tb_adc_seq;
     endfunction
 
     always @(posedge clk) begin
-        bit start, sync_ok;
+        bit start, sync_ok, decision_due;
         if (!pd) begin
+            decision_due = ref_running && ref_period <= 8;
             start   = ref_start_next();
             sync_ok = bias_samples[1];
             ref_valid = ref_running && ref_period == 9 && sync_ok;
@@ -184,6 +150,10 @@ module tb_adc_seq;
             check(en_ms === ref_en_ms, $sformatf("en_ms %b, expected %b", en_ms, ref_en_ms));
             check(valid === ref_valid, $sformatf("valid %b, expected %b", valid, ref_valid));
             check(d === ref_d, $sformatf("d %0d, expected %0d (x = %f)", d, ref_d, converted_x));
+            if (decision_due && analog.sha.held_ok !== 1'b1) begin
+                invalid_decisions++;
+                check(1'b0, "a decision of a running conversion was taken on an invalid value");
+            end
             if (ref_valid) begin
                 codes_checked++;
                 saw_zero |= d === 9'd0;
@@ -246,26 +216,42 @@ module tb_adc_seq;
             check(1'b0, "en_ms, valid or d changed away from a rising edge");
         end
 
+    // Bias generator
+    always @(posedge model_biasok) begin
+        real expected;
+        expected = adc9_params::bias_delay * 1.0e9;
+        check(!pd && $realtime - release_time > expected - 0.01
+              && $realtime - release_time < expected + 0.01,
+              $sformatf("model biasok rose %0.1f ns after release, expected %0.1f ns",
+                        $realtime - release_time, expected));
+    end
+
     // Scenario helpers
-    task automatic release_pd(input real bias_delay);
+    //
+    // biasok rises when both the model's own flag and the bench's allowance are high.
+    // A negative delay keeps the allowance low.
+    task automatic release_pd(input real allow_delay);
         @(posedge clk);
         #(37.0);
         pd = 1'b0;
         release_time = $realtime;
         first_valid  = 0.0;
-        if (bias_delay >= 0.0)
+        if (allow_delay == 0.0)
+            bias_allow = 1'b1;
+        else if (allow_delay > 0.0)
             fork
                 begin
-                    #(bias_delay);
-                    biasok = 1'b1;
+                    #(allow_delay);
+                    bias_allow = 1'b1;
                 end
             join_none
     endtask
 
     task automatic enter_pd();
         pd = 1'b1;
-        biasok = 1'b0;
+        bias_allow = 1'b0;
         #1;
+        check(model_biasok === 1'b0, "model biasok low at once in power-down");
         check(en_in === 1'b0 && en_res === 1'b0 && en_amp === 1'b0 && en_ms === 1'b0,
               "enables low in power-down");
         check(d === 9'd0 && valid === 1'b0, "d and valid cleared in power-down");
@@ -304,32 +290,36 @@ module tb_adc_seq;
         int valid_before;
         real wake_us;
 
-        $display("tb_adc_seq: reset");
+        if (!$value$plusargs("params=%s", params_path))
+            params_path = "model/params/ideal.txt";
+        load(params_path);
+
+        $display("tb_logic: reset");
         repeat (3) @(posedge clk);
         #30;
         check(en_in === 1'b0 && en_res === 1'b0 && en_amp === 1'b0 && en_ms === 1'b0
               && d === 9'd0 && valid === 1'b0, "outputs cleared under pd");
 
-        // Wake up with biasok 0.5 us after release
-        $display("tb_adc_seq: wake-up");
-        release_pd(500.0);
-        wait_first_valid(21, "biasok 0.5 us after release");
+        // Wake up on the model's own biasok
+        $display("tb_logic: wake-up");
+        release_pd(0.0);
+        wait_first_valid(21, "model biasok");
         wake_us = (first_valid - release_time) / 1000.0;
         check(wake_us > 4.0 && wake_us <= 4.2,
               $sformatf("first valid %0.3f us after release, expected 4.0 to 4.2 us", wake_us));
 
-        // Sweep across and beyond full scale
-        $display("tb_adc_seq: sweep of %0d levels from %0.2f V to %0.2f V",
+        // Ramp across and beyond full scale
+        $display("tb_logic: ramp of %0d levels from %0.2f V to %0.2f V",
                  SweepPoints, -SweepSpan, SweepSpan);
         for (int i = 0; i < SweepPoints; i++) begin
             convert(-SweepSpan + 2.0 * SweepSpan * i / (SweepPoints - 1));
-            if (i % 60 == 59)
+            if (i % 300 == 299)
                 $display("  %0d levels launched, %0d codes checked, %0d failed",
                          i + 1, codes_checked, failed);
         end
 
         // Code transitions, approached from both sides
-        $display("tb_adc_seq: code transitions");
+        $display("tb_logic: code transitions");
         for (int code = 1; code < 512; code += 8) begin
             real edge_level;
             edge_level = Vref * ((code - 0.25) / 256.0 - 1.0);
@@ -338,7 +328,7 @@ module tb_adc_seq;
         end
 
         // Over-range followed by in-range levels
-        $display("tb_adc_seq: over-range recovery");
+        $display("tb_logic: over-range recovery");
         convert(1.6);
         convert(0.3217);
         convert(-1.6);
@@ -352,7 +342,7 @@ module tb_adc_seq;
         check(saw_zero && saw_full, "over-range gives codes 0 and 511");
 
         // comp_l low under comp_h high must still decode as +1
-        $display("tb_adc_seq: gross comparator fault");
+        $display("tb_logic: gross comparator fault");
         gross_fault = 1'b1;
         for (int i = 0; i < 12; i++)
             convert(-0.93 + 0.17 * i);
@@ -361,7 +351,7 @@ module tb_adc_seq;
         $display("  %0d codes checked, %0d failed", codes_checked, failed);
 
         // Power-down in each period and in each phase
-        $display("tb_adc_seq: power-down in every period");
+        $display("tb_logic: power-down in every period");
         for (int period = 0; period < 10; period++) begin
             for (int phase = 0; phase < 2; phase++) begin
                 while (!(ref_running && ref_period == period)) begin
@@ -380,7 +370,7 @@ module tb_adc_seq;
         end
 
         // Late biasok decides the start
-        $display("tb_adc_seq: late biasok");
+        $display("tb_logic: late biasok");
         enter_pd();
         repeat (2) @(posedge clk);
         release_pd(2530.0);
@@ -389,14 +379,14 @@ module tb_adc_seq;
         drain();
 
         // biasok lost during a conversion
-        $display("tb_adc_seq: biasok lost mid-conversion");
+        $display("tb_logic: biasok lost mid-conversion");
         while (!(ref_running && ref_period == 4)) begin
             @(posedge clk);
             #2;
         end
         #50;
         valid_before = valid_count;
-        biasok = 1'b0;
+        bias_allow = 1'b0;
         repeat (4) @(posedge clk);
         #2;
         check(!ref_running, "reference stopped after biasok fell");
@@ -405,14 +395,14 @@ module tb_adc_seq;
         repeat (20) @(posedge clk);
         check(valid_count == valid_before, "no valid while biasok is low");
         #37;
-        biasok = 1'b1;
+        bias_allow = 1'b1;
         convert(-0.2468);
         convert(0.8642);
         drain();
         check(valid_count > valid_before, "conversions resume with biasok");
 
         // biasok never high
-        $display("tb_adc_seq: biasok held low");
+        $display("tb_logic: biasok held low");
         enter_pd();
         repeat (2) @(posedge clk);
         valid_before   = valid_count;
@@ -425,13 +415,15 @@ module tb_adc_seq;
               && valid === 1'b0 && d === 9'd0, "outputs stay cleared with biasok low");
 
         check(gate_clash == 0, "input and residue sampling never gated in one phase");
+        check(invalid_decisions == 0, "every decision of a running conversion was valid");
         check(edge_faults == 0, "every enable changed on its own edge");
-        check(codes_checked >= 200, $sformatf("%0d codes checked", codes_checked));
-        $display("tb_adc_seq: %0d codes checked, %0d edge faults, %0d gate clashes",
+        check(codes_checked >= SweepPoints, $sformatf("%0d codes checked", codes_checked));
+        $display("tb_logic: %0d codes checked, %0d edge faults, %0d gate clashes",
                  codes_checked, edge_faults, gate_clash);
         $display("%0d passed, %0d failed", passed, failed);
+        $display("failures = %0d", failed);
         if (failed != 0)
-            $fatal(1);
+            $fatal(1, "tb_logic: %0d checks failed", failed);
         $finish(0);
     end
 
