@@ -8,6 +8,7 @@ module tb_model;
     localparam real Pi = 3.14159265358979323846;
 
     import adc9_params::load;
+    import adc9_params::parse_real;
 
     logic       clk = 1'b0;
     logic       pd  = 1'b1;
@@ -35,17 +36,27 @@ module tb_model;
             $fatal(1, "tb_model: +%s is required", plusarg);
     endtask
 
-    // Read one level a line from a file
+    // Read one level a line from a file, skipping blank lines and comments
     task automatic read_levels(input string path);
-        int file;
-        string line;
+        int file, line_number;
+        string line, word;
         real value;
+        bit ok;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "tb_model: cannot open %s", path);
-        while ($fgets(line, file) != 0)
-            if ($sscanf(line, "%f", value) == 1)
-                levels.push_back(value);
+        line_number = 0;
+        while ($fgets(line, file) != 0) begin
+            line_number++;
+            word = "";
+            void'($sscanf(line, "%s", word));
+            if (word.len() == 0 || word[0] == "#")
+                continue;
+            parse_real(word, value, ok);
+            if (!ok)
+                $fatal(1, "tb_model: %s:%0d: %s is not a level", path, line_number, word);
+            levels.push_back(value);
+        end
         $fclose(file);
     endtask
 

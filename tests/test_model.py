@@ -202,10 +202,14 @@ def test_a_bad_parameter_file_fails(tmp_path, fault):
     assert "adc9_params" in result.stdout + result.stderr
 
 
-def test_missing_plusargs_fail(tmp_path):
+def test_missing_plusargs_and_bad_levels_fail(tmp_path):
     result, _ = run(tmp_path, IDEAL, "+mode=ramp", "+samples=4")
     assert result.returncode != 0
     result, _ = run(tmp_path, IDEAL, "+mode=levels", f"+levels={tmp_path / 'none.txt'}")
+    assert result.returncode != 0
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("# levels\n0.1\n0.2x\n")
+    result, _ = run(tmp_path, IDEAL, "+mode=levels", f"+levels={garbled}")
     assert result.returncode != 0
 
 
