@@ -25,7 +25,7 @@ STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = {"slow": ("ss_n40C_1v60", "max"), "fast": ("ff_n40C_1v95", "min")}
 TYPICAL = ("tt_025C_1v80", "nom")
 DEFAULT_ACTIVITY = 0.1
-BENCH_SCOPE = "tb_adc_seq/dut"
+BENCH_SCOPE = "tb_logic/dut"
 
 STAGE_TIMEOUT = 3600
 TOOL_TIMEOUT = 900
@@ -218,15 +218,15 @@ def typical_power(vcd, scope):
 
 def record_bench_activity():
     """Simulate the sequencer testbench with a VCD dump and return the dump's path."""
-    image = BUILD / "tb_adc_seq_vcd.vvp"
-    vcd = BUILD / "tb_adc_seq.vcd"
-    log = BUILD / "tb_adc_seq.log"
+    image = BUILD / "tb_logic_vcd.vvp"
+    vcd = BUILD / "tb_logic.vcd"
+    log = BUILD / "tb_logic.log"
     log.unlink(missing_ok=True)
     vcd.unlink(missing_ok=True)
-    run_tool(["iverilog", "-g2012", "-s", "tb_adc_seq", "-s", "adc_seq_vcd", "-o", str(image),
-              "tests/rtl/tb_adc_seq.sv", "rtl/adc_seq.sv", "flow/vcd_dump.sv"], log, TOOL_TIMEOUT)
+    run_tool(["iverilog", "-g2012", "-s", "tb_logic", "-s", "adc_seq_vcd", "-o", str(image),
+              "-c", "model/sources.f", "tests/rtl/tb_logic.sv", "flow/vcd_dump.sv"], log, TOOL_TIMEOUT)
     run_tool(["vvp", "-n", str(image), f"+vcd={vcd}"], log, TOOL_TIMEOUT)
-    if not re.search(r"^\d+ passed, 0 failed$", read_text(log), re.M):
+    if not re.search(r"^failures = 0$", read_text(log), re.M):
         raise FlowError(f"the sequencer testbench did not pass, see {log}")
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise FlowError(f"the testbench wrote no VCD at {vcd}")
@@ -238,7 +238,7 @@ def main():
     parser.add_argument("--vcd", help="VCD of the sequencer for the power's switching activity")
     parser.add_argument("--scope", default=BENCH_SCOPE, help="the sequencer's scope in the VCD")
     parser.add_argument("--bench", action="store_true",
-                        help="record the VCD from tests/rtl/tb_adc_seq.sv first")
+                        help="record the VCD from tests/rtl/tb_logic.sv first")
     parser.add_argument("--no-flow", action="store_true", help="judge the layout of the last run again")
     arguments = parser.parse_args()
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -247,7 +247,7 @@ def main():
     # Find the switching activity
     vcd = Path(arguments.vcd).resolve() if arguments.vcd else None
     if arguments.bench:
-        progress("recording activity from tests/rtl/tb_adc_seq.sv")
+        progress("recording activity from tests/rtl/tb_logic.sv")
         vcd = record_bench_activity()
     if vcd and not vcd.is_file():
         raise FlowError(f"no VCD at {vcd}")

@@ -9,7 +9,7 @@ module adc_seq_vcd;
         if (!$value$plusargs("vcd=%s", path))
             path = "adc_seq.vcd";
         $dumpfile(path);
-        $dumpvars(0, tb_adc_seq.dut);
+        $dumpvars(0, tb_logic.dut);
     end
 
 endmodule

@@ -28,7 +28,7 @@ def build(folder):
     image = folder / "tb_model.vvp"
     print(f"compiling the model into {image}", flush=True)
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_model", "-o", str(image),
-                             "-c", str(SOURCES)], cwd=ROOT, capture_output=True, text=True)
+                             "-c", str(SOURCES), "model/tb_model.sv"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise DataError(f"the model does not compile:\n{result.stdout}{result.stderr}")
     return image

@@ -6,4 +6,3 @@ model/adc9_bias.sv
 model/adc9_analog.sv
 model/adc9_model.sv
 rtl/adc_seq.sv
-model/tb_model.sv
