@@ -4,7 +4,7 @@ Design review findings
 The plan of adc9 was reviewed before design work by breaking it with concrete
 cases at the worst corner. This table keeps each finding, its fix and the bench,
 test or run that shows the fault gone. Rows R1 to R10 come from the first review
-of the plan, rows S1 and S2 from a second reading of it, rows V1 to V8 from the
+of the plan, rows S1 and S2 from a second reading of it, rows V1 to V9 from the
 review of the first landed design, and rows C1 to C5 from the review of the
 changed CM control, which read only the specification and the changed plan
 before the change was built. A run named in the
@@ -245,6 +245,18 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        HOME: codes 499, 12, 320 and 191, each printed as it came, in 2.4
        CPU-minutes and 2.5 minutes of wall time with other runs on the
        machine; the README gives the expected time.
+   * - V9
+     - The planned model fault, one MDAC feedback capacitor 2% small on one
+       side, leaves the SNDR near 53 dB by a numpy model of the algorithm, so
+       it would never fail the 49 dB row.
+     - major
+     - The fault was sized from the model before it was planted: one
+       feedback capacitor drawn w=14.66 for 15.66
+       (``tests/faults/mdac_feedback_cap.patch``), which the model bench's fit
+       reads as a residue gain of 2.034.
+     - The fault's entry in ``signoff/adc.toml`` (fails ``model_sndr``). A
+       ``signoff sim`` of the model bench at tt with the patch applied to a
+       scratch copy of commit e68a1ba gave 46.0 dB.
 
    * - C1
      - At ff and an OTA input CM of 0.5 V, one output at 1.0 V leaves the sink

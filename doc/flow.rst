@@ -30,7 +30,7 @@ committed.
    * - ``flow/run.py``
      - flow, timing, power and the figures
    * - ``flow/vcd_dump.sv``
-     - VCD dump of the sequencer in ``tests/rtl/tb_adc_seq.sv``
+     - VCD dump of the sequencer in ``tests/rtl/tb_logic.sv``
 
 Flow settings
 -------------
@@ -101,10 +101,11 @@ of ``report_checks`` is taken over every path group, including the bounded
 asynchronous inputs.
 
 Power is estimated at 5 MHz with ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and
-nominal extraction. With ``--vcd FILE`` (scope ``tb_adc_seq/dut`` unless
+nominal extraction. With ``--vcd FILE`` (scope ``tb_logic/dut`` unless
 ``--scope`` is given) the switching activity comes from the VCD. With
-``--bench`` the script first runs ``tests/rtl/tb_adc_seq.sv`` under Icarus
-with ``flow/vcd_dump.sv`` and uses its dump. Without either, every input
+``--bench`` the script first runs the logic bench ``tests/rtl/tb_logic.sv``
+(the sequencer around the model) under Icarus with ``flow/vcd_dump.sv`` and
+uses its dump. The sign-off's ``flow`` bench runs with ``--bench``. Without either, every input
 toggles 0.1 times per clock cycle. The VCD is of the RTL, so only the 19 ports
 are annotated by name, and OpenSTA propagates the activity of the inner nets
 from them.

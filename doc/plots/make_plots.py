@@ -7,10 +7,17 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from measure.linearity import dnl_inl_ramp  # noqa: E402
+from measure.plots import plot_linearity, plot_spectrum  # noqa: E402
+from measure.spectrum import sndr  # noqa: E402
+from model.run import SAMPLE_RATE, SINE_CYCLES  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("ss", "tt", "ff")
@@ -69,6 +76,26 @@ def plot_loops(folder):
     fig.savefig(HERE / "cm_loop_margin.png")
 
 
+def read_codes(path):
+    return [int(line) for line in path.read_text().split()]
+
+
+def plot_model(folder):
+    runs = {}
+    for corner in CORNERS:
+        path = folder / "spec" / "model" / corner / "sine_codes.txt"
+        if not path.is_file():
+            raise SystemExit(f"make_plots: no model codes at {path}")
+        runs[corner] = sndr(read_codes(path), SINE_CYCLES)
+    worst = min(runs, key=runs.get)
+    print(f"model SNDR {', '.join(f'{c} {v:.2f} dB' for c, v in runs.items())}; worst {worst}")
+    codes = read_codes(folder / "spec" / "model" / worst / "sine_codes.txt")
+    plot_spectrum(HERE / "model_spectrum.png", codes, SINE_CYCLES, SAMPLE_RATE,
+                  title=f"Model at {worst}, 100.2 kHz, -0.5 dBFS")
+    linearity = dnl_inl_ramp(read_codes(folder / "spec" / "model" / worst / "ramp_codes.txt"))
+    plot_linearity(HERE / "model_linearity.png", linearity, title=f"Model at {worst}, ramp")
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: make_plots.py SIGNOFF_OUT_FOLDER")
@@ -77,6 +104,8 @@ def main():
     plot_cm(folder)
     print("plotting the CM loop margins", flush=True)
     plot_loops(folder)
+    print("plotting the model's spectrum and linearity", flush=True)
+    plot_model(folder)
 
 
 if __name__ == "__main__":
