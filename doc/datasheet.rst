@@ -79,24 +79,56 @@ Transfer and timing
 
 With Vref = VREFP - VREFN = 1.0 V and Vd = INP - INN, the code is
 D = clamp(floor(256 (1 + Vd/Vref) + 1/4), 0, 511), so 1 LSB is 3.906 mV.
-The input is sampled while CLK is high in the first period of a conversion,
-and its code appears with VALID 1.9 us later, at the start of the next
-conversion. Conversions follow one another without a gap.
+An input beyond full scale gives code 0 or 511 and does not disturb the next
+conversion.
 
-After PD falls, the bias generator starts from zero and raises BIASOK at 90% of
-its core current. The sequencer starts converting once ten clock periods have
-passed since the release and BIASOK has been high for two, so the first VALID
-comes about 4.05 us after the release. With VDDA absent BIASOK stays low and no
-VALID is given. In power-down every switch is open, D is zero and VALID is low.
+A conversion takes ten periods of CLK. The phase phi1 follows the rising edge
+and phi2 the falling edge, with a non-overlap gap of about 3 ns between them.
 
-Performance
------------
+.. list-table::
+   :header-rows: 1
 
-The SHA and the MDAC use the extracted netlist of the drawn OTA core
-(``doc/layout.rst``), and the other blocks their schematics, biased by the bias
-generator itself. The figures are from ``signoff run signoff/adc.toml`` and
-``signoff run signoff/ota.toml`` at commit e78fb64 unless a row names another
-run. None is from the model.
+   * - Period
+     - phi1 (CLK high)
+     - phi2 (CLK low)
+   * - 0
+     - SHA samples INP, INN
+     - SHA holds, MDAC samples
+   * - 1 to 7
+     - MDAC amplifies the residue, SHA samples it
+     - SHA holds, MDAC samples
+   * - 8
+     - MDAC amplifies, SHA samples
+     - SHA holds
+   * - 9
+     - idle
+     - idle
+
+The comparators decide at every rising edge on the value that the SHA holds,
+and the sequencer adds the nine decisions. The code of a conversion appears on
+D at the rising edge that starts period 0 of the next one, 1.9 us after its
+input was sampled, and VALID is high for that one period. Conversions follow
+one another without a gap, so you read D on the falling edge of CLK while VALID
+is high.
+
+PD is asynchronous and active high. In power-down the bias is off, every
+switch is open, D is zero and VALID is low. After PD falls, the bias generator
+starts from zero and raises BIASOK at 90% of its core current, within 0.60 us.
+The sequencer waits for ten clock periods after the release and for BIASOK to
+have been high for two, then converts, so the first VALID comes 4.05 us after
+the release. With VDDA absent BIASOK stays low and no VALID is given. PD may
+be asserted in any period, and a conversion cut short gives no code.
+
+Electrical characteristics
+--------------------------
+
+Every figure is from the CI run of commit 6c6c3af (``.ci/run`` in a fresh clone,
+``signoff run signoff/adc.toml`` and ``signoff run signoff/ota.toml``, both
+SIGNOFF PASS), worst over each row's conditions. The Source column says what
+was simulated. Extracted means the whole converter, or the SHA or MDAC level,
+with the extracted netlist of the drawn OTA core and the other blocks from
+their schematics. Model means the real-number model fitted at that corner from
+such runs. The transistor figures are the same as those of the run at e78fb64.
 
 .. list-table::
    :header-rows: 1
@@ -107,150 +139,263 @@ run. None is from the model.
      - ss
      - ff
      - Limit
+     - Source
    * - Worst code error at four DC levels
      - vicm 0.5, 1.5, 2.5 V
      - 0 LSB
      - 0 LSB
      - 1 LSB
      - 1 LSB
+     - extracted
+   * - SNDR
+     - 100.2 kHz, -0.5 dBFS, 4096 samples
+     - 55.22 dB
+     - 55.23 dB
+     - 54.80 dB
+     - 49 dB
+     - model
+   * - ENOB
+     - as SNDR
+     - 8.88 bit
+     - 8.88 bit
+     - 8.81 bit
+     -
+     - model
+   * - DNL, INL
+     - ramp of 16,384 conversions
+     - 0.17, 0.15 LSB
+     - 0.18, 0.15 LSB
+     - 0.21, 0.32 LSB
+     -
+     - model
+   * - DNL under mismatch
+     - 10 fixed-seed samples at tt
+     - 0.14 to 0.18 LSB
+     -
+     -
+     - 0.5 LSB (stretch)
+     - model
+   * - Model against transistors
+     - ten DC levels, four within 5 mV of +-Vref/4
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - model, extracted
+   * - Input-referred noise
+     - estimate, see Noise
+     - 290 uV
+     - 244 uV
+     - 343 uV
+     -
+     - model
    * - SHA output CM error, every hold of back-to-back conversions
      - ADC input CM 0.5 to 2.5 V, 50 mV steps and a 0.5 to 2.5 V jump
-     - 27.6 mV
-     - 13.3 mV
+     - 27.7 mV
+     - 13.5 mV
      - 26.9 mV
      - 30 mV
-   * - SHA hold error at the MDAC's sampling edge
-     - 0.95 V input, 45% hold
-     - 1.1 mV
-     - 0.8 mV
-     - 2.0 mV
-     - 1 mV (budget)
+     - extracted
    * - MDAC settling to 1 mV
      - 2 V differential input step
      - 26.2 ns
      - 37.3 ns
      - 21.3 ns
      - 70 ns
+     - extracted
    * - CM loop phase margin, lower of two breaks
      - SHA, hold and reset
      - 69.5 deg
      - 69.6 deg
      - 66.4 deg
      - 45 deg
+     - extracted
    * - CM loop phase margin, lower of two breaks
      - MDAC, amplify and reset
      - 67.8 deg
      - 67.1 deg
      - 64.8 deg
      - 45 deg
+     - extracted
    * - Differential loop phase margin
      - SHA, hold
      - 75.6 deg
      - 77.3 deg
      - 75.1 deg
      - 45 deg
+     - extracted
    * - Differential loop phase margin
      - MDAC, amplify
      - 76.8 deg
      - 78.2 deg
      - 76.1 deg
      - 45 deg
+     - extracted
    * - OTA DC gain in hold, outputs at rest
      - OTA input CM 0.5 to 2.5 V
      - 78.7 dB
      - 80.8 dB
      - 73.3 dB
      - 69 dB (own row)
+     - extracted core
    * - OTA DC gain in hold, outputs at 1.0 and 2.0 V
      - OTA input CM 0.5 to 2.5 V
      - 72.4 dB
      - 75.4 dB
      - 63.0 dB
      - 69 dB (stretch)
+     - extracted core
    * - CM feed-forward error in hold, DC
      - OTA input CM 0.5 to 2.5 V
      - 13.0 mV
      - 5.7 mV
      - 19.9 mV
      - 24 mV (own row)
+     - extracted core
    * - OTA offset sigma, 30 samples
      - OTA input CM 0.5 / 1.5 / 2.5 V
      - 2.28 / 1.49 / 1.87 mV
      -
      -
      - 3 mV
+     - extracted core
    * - Bias start from zero to 1%
      - supply ramp or PD release
      - 0.54 us
      - 0.60 us
      - 0.46 us
      - 1.5 us
-   * - Bias output current
-     -
-     - 10.2 uA
-     - 6.0 uA
-     - 18.1 uA
-     -
+     - schematic
    * - First valid code after PD release
      - bias from zero
      - 4.05 us
      - 4.05 us
      - 4.05 us
      - 5 us
+     - extracted
    * - False valid codes
      - VDDA ramped 1 us after release
      - 0
      - 0
      - 0
      - 0
+     - extracted
    * - Supply power at 500 kS/s
      - analog core and logic buffers
      - 7.92 mW
      -
      -
      - 14 mW
+     - extracted
+   * - Sequencer power at 5 MHz
+     - routed layout, activity of the logic bench
+     - 30 uW
+     -
+     -
+     -
+     - flow
    * - VDDA current in power-down
      - CLK running
      - 9.9 uA
      - 8.3 uA
      - 12.2 uA
      - reported
+     - extracted
    * - VDDA current in power-down
      - CLK stopped (``doc/powerdown_current.rst``)
      - 0.003 uA
      - 0.002 uA
      - 0.065 uA
      - reported
+     - extracted
    * - Area of the drawn OTA core
      - bounding box, one OTA
      - 74,825 um2
      -
      -
      - reported
+     - layout
 
-The OTA rows are judged on the extracted core alone (``signoff/ota.toml``),
-the bias rows on the bias generator's schematic, and every other row on the
-whole converter, or on the SHA or MDAC level, with the extracted OTA.
+The supply power counts the analog core, the level shifters and the logic
+output buffers on transistors. The sequencer runs as RTL in those benches, and
+its own power is the OpenROAD estimate of the routed logic in the row below.
+
+Sequencer
+---------
+
+The sequencer (``rtl/adc_seq.sv``) is synthesised to 168 cells of
+``sky130_fd_sc_hd`` (2,133 um2 without fill and taps) by the kit's stock
+OpenROAD flow, with the slow and fast corners repaired and timed with a 5%
+derate (``doc/flow.rst``). In the same CI run the layout routes with no
+violation, and the worst slack is 8.22 ns setup and 0.633 ns hold at the slow
+corner, 9.38 ns and 0.155 ns at the fast one. Its self-checking testbench runs
+it around the model and checks every code of a slow ramp, VALID, power-down in
+each period, late and dropping BIASOK and over-range at both ends, with no
+failure. The reset test in Icarus finds no unknown output.
+
+Noise
+-----
+
+The noise figures are estimates, because ngspice has no periodic noise
+analysis and its devices make no noise in a transient. For each corner the
+model bench integrates the output noise of the SHA's OTA in its hold network
+and of the MDAC's OTA in its amplify network with ``.noise`` from 1 kHz to
+10 GHz, and adds kT/C of the sampling capacitors (``doc/model.rst``). The model
+adds a sample of that noise to every hold and every residue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise, volts rms
+     - tt
+     - ss
+     - ff
+   * - SHA hold, ``.noise``
+     - 163 uV
+     - 133 uV
+     - 199 uV
+   * - SHA hold with kT/C
+     - 208 uV
+     - 175 uV
+     - 246 uV
+   * - MDAC residue, ``.noise``
+     - 217 uV
+     - 176 uV
+     - 261 uV
+   * - MDAC residue with kT/C
+     - 283 uV
+     - 238 uV
+     - 331 uV
+   * - Input-referred
+     - 290 uV
+     - 244 uV
+     - 343 uV
+
+The input-referred figure is sigma_s^2 * 4/3 + sigma_m^2 / 3 under the root,
+with sigma_s the SHA's and sigma_m the MDAC's noise, because each later hold
+and residue is divided by a further gain of two. At ff it is above the
+300 uV that the plan budgeted, and the SNDR is still 54.8 dB.
 
 Corners and crossings
 ---------------------
 
-The rows hold at tt (3.3 V, 27 C), ss (3.0 V, -40 C, high resistors and
-capacitors) and ff (3.6 V, 105 C, low). ``make crossings`` runs each block's
-shortest bench once at six crossings of these ranges (``doc/crossings.rst``,
-commit 53c873e, extracted OTA). At every crossing the bias generator, the MDAC
-(34.2 ns to settle at worst), the comparators, level shifters, clock generator
-and switch drivers work, and the enables keep 101 ns of setup. The SHA's
-output CM reaches 43.7 mV at ff, -40 C and VDDA 3.6 V, the OTA's DC gain at
-rest falls to 68.9 dB at ff, 105 C and VDDA 3.0 V, and the CM feed-forward
-error reaches 32.8 mV at ff, 105 C with high passives. These misses are
-listed in ``signoff/pending``.
+The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
+resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
+runs each block's shortest bench once at six crossings of these ranges
+(``doc/crossings.rst``, commit 53c873e, extracted OTA, whose netlist is that of
+this run). At every crossing the bias generator, the MDAC (34.2 ns to settle
+at worst), the comparators, level shifters, clock generator and switch
+drivers work, and the enables keep 101 ns of setup. The SHA's output CM
+reaches 43.7 mV at ff, -40 C and VDDA 3.6 V, the OTA's DC gain at rest falls
+to 68.9 dB at ff, 105 C and VDDA 3.0 V, and the CM feed-forward error reaches
+32.8 mV at ff, 105 C with high passives. These misses are listed in
+``signoff/pending``. The model was not run at the crossings.
 
 Curves
 ------
 
-The plots are generated by ``doc/plots/make_plots.py`` from the progress
-lines of the run at commit e78fb64, with the extracted OTA.
+The plots are generated by ``doc/plots/make_plots.py`` from the sign-off
+folder of the CI run of commit 6c6c3af.
 
 .. image:: plots/sha_output_cm.png
 
@@ -263,6 +408,15 @@ to the error read at that instant.
 
 The common-mode loop margins in hold, the lower of a break at the CMFB output
 and a break at the OTA outputs, against the OTA input common mode.
+
+.. image:: plots/model_spectrum.png
+
+The model's output spectrum at ff, the corner of the lowest SNDR: a coherent
+4096-point record of a 100.2 kHz sine at -0.5 dBFS.
+
+.. image:: plots/model_linearity.png
+
+DNL and INL of the model at ff, from a ramp of 16,384 conversions.
 
 Layout
 ------
@@ -280,12 +434,14 @@ Limitations
 - At ff the bias generator gives 1.8 times its tt current. With a full-scale
   output and an OTA input CM of 0.5 V (the SHA's hold of an input at a CM of
   2.5 V) the OTA's DC gain is 63.0 dB, short of the 69 dB aim, and the SHA's
-  hold error reaches 2.0 mV; the codes are within 1 LSB at ff.
+  hold error reaches 2.0 mV. The codes are within 1 LSB at ff.
 - The SHA's output CM stays within the 30 mV limit but not within the 10 mV
   stretch aim, at every corner. With the extracted core the error rises
-  towards the ends of the input CM range at tt and ff, to 27.6 mV.
-- Noise, linearity, SNDR and DNL need the real-number model, which is not built
-  yet.
-- The OTA is the only drawn block. The other blocks are simulated from their
-  schematics, and the SHA and MDAC levels carry estimated wiring capacitors.
-- Supply power leaves out the sequencer, which runs as RTL in these benches.
+  towards the ends of the input CM range at tt and ff, to 27.7 mV.
+- Three crossings outside the three corners miss a limit (Corners and
+  crossings).
+- The noise is an estimate from ``.noise`` and kT/C. The comparators' own noise
+  and the latch offset are not in the model.
+- The OTA is the only drawn analog block. The other blocks are simulated from
+  their schematics, and the SHA and MDAC levels carry estimated wiring
+  capacitors.

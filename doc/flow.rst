@@ -174,5 +174,11 @@ The power lines of that layout are::
    logic power at 5 MHz, tt: 20.6 uW (internal 16.9 uW, switching 3.65 uW, leakage 1.02 nW), activity by default (0.1 transitions per clock cycle on every input)
    logic power at 5 MHz, tt: 29.7 uW (internal 22.5 uW, switching 7.2 uW, leakage 0.975 nW), activity from tb_adc_seq.vcd (19 pins under tb_adc_seq/dut annotated)
 
-The second line is from ``--bench``. Its activity includes the testbench's
-power-down and idle intervals, in which the clock keeps running.
+The second line is from ``--bench``, with the sequencer bench of that commit.
+In the CI run of commit 6c6c3af, where ``--bench`` runs the logic bench around
+the model, the flow gave the same five figures and::
+
+   logic power at 5 MHz, tt: 30 uW (internal 22.7 uW, switching 7.29 uW, leakage 0.971 nW), activity from tb_logic.vcd (19 pins under tb_logic/dut annotated)
+
+Both benches' activity includes power-down and idle intervals, in which the
+clock keeps running.

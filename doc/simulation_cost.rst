@@ -242,3 +242,80 @@ runs).
      - 4.2
      -
 
+
+With the model, agree, logic and flow benches
+---------------------------------------------
+
+The CI run of commit 6c6c3af (``.ci/run`` in a fresh clone, empty HOME, eight
+cores) took 173.3 CPU-minutes (10,254 s user and 147 s system) and 25.2
+minutes of wall time. Its sign-off runs are read as above, from the wall time
+of each run's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``sha_cm``
+     - 15
+     - 48.4
+     - 3.9
+   * - ``sha_loop``
+     - 15
+     - 24.0
+     - 2.3
+   * - ``model`` (3 corners and 10 mismatch samples at tt)
+     - 13
+     - 21.1
+     - 2.3
+   * - ``adc_dc``
+     - 9
+     - 17.9
+     - 2.2
+   * - ``mdac_loop``
+     - 15
+     - 17.9
+     - 1.8
+   * - ``agree`` (block runs and two transistor conversions of five levels)
+     - 3
+     - 17.4
+     - 6.1
+   * - ``wake``
+     - 3
+     - 7.9
+     - 2.7
+   * - ``sha_cm_ends``
+     - 3
+     - 2.6
+     - 0.9
+   * - ``power``
+     - 1
+     - 1.8
+     - 1.8
+   * - ``flow`` (ORFS, timing at two corners, power)
+     - 1
+     - 1.7
+     - 1.7
+   * - ``mdac_settle``
+     - 3
+     - 1.4
+     - 0.5
+   * - ``pd``
+     - 3
+     - 0.7
+     - 0.2
+   * - ``logic``, ``bias_start``
+     - 1, 3
+     - under 0.1
+     -
+   * - three faults (detector, MDAC capacitor, logic)
+     -
+     - 149 s of wall time, runs in parallel
+     -
+
+An ``agree`` run at ss made two transistor transients of 12.4 us, about
+2.3 minutes each, after its block runs of about 1 minute. A model bench run is
+about 1.1 CPU-minutes, of which the loop transient takes 45 s and the model's
+4096-point sine and 16,384-point ramp in Icarus about 6 s.

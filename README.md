@@ -24,24 +24,31 @@ The analog blocks are hand-written SPICE on g5v0d10v5 devices, cap_mim_m3_1
 capacitors and res_high_po resistors (`cells/`, with the levels `sha`, `mdac`
 and `adc9_core` in `levels/`). The sequencer with its RSD correction is
 SystemVerilog (`rtl/`), run inside the transistor benches through ngspice's
-d_cosim with Icarus. The datasheet is `doc/datasheet.rst`; the review of the
+d_cosim with Icarus. A real-number SystemVerilog model of the analog core
+(`model/`), fitted at each corner from block runs on transistors, carries the
+spectrum and linearity (`doc/model.rst`), and `flow/` takes the sequencer
+through the stock OpenROAD flow (`doc/flow.rst`). The datasheet is
+`doc/datasheet.rst`; the review of the
 plan is `doc/design_review.rst`, and `doc/failures/` keeps one note for every
 design failure met.
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` at commit e78fb64 (20 minutes on
-eight cores, 140 CPU-minutes including the planted fault's rerun), with the
-drawn OTA core's extracted netlist (`doc/layout.rst`) in the SHA and the
-MDAC. The other blocks are simulated from their schematics, and the bias
-generator sets its own current. None is from the model. Worst over the corners
-tt, ss and ff and over each row's `at` points. The OTA's own rows and the
-layout checks come from `signoff run signoff/ota.toml` at the same commit
-(SIGNOFF PASS), also on the extracted core.
+Figures from the CI run of commit 6c6c3af (`.ci/run` in a fresh clone, 25
+minutes on eight cores, 173 CPU-minutes), in which `signoff run` gave SIGNOFF
+PASS for both configurations. The SHA and the MDAC use the drawn OTA core's
+extracted netlist (`doc/layout.rst`), the other blocks their schematics, and
+the bias generator sets its own current. Model rows come from the real-number
+model fitted at each corner from block runs with the extracted OTA
+(`doc/model.rst`), and the flow rows from the sequencer's routed layout
+(`doc/flow.rst`). Worst over the corners tt, ss and ff and over each row's `at`
+points. The OTA's own rows and the layout checks come from
+`signoff run signoff/ota.toml` in the same run. `doc/datasheet.rst` gives the
+figures as a user guide.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 27.6 mV | 27.6 | 13.3 | 26.9 | met, extracted |
+| sha_output_cm | ≤ 30 mV | 27.7 mV | 27.7 | 13.5 | 26.9 | met, extracted |
 | sha_output_cm_ends (own row) | ≤ 30 mV | 27.7 mV | 27.7 | 10.3 | 26.9 | met, extracted |
 | sha_cm_loop_pm | ≥ 45° | 66.4° | 69.5 | 69.6 | 66.4 | met, extracted |
 | sha_dm_loop_pm | ≥ 45° | 75.1° | 75.6 | 77.3 | 75.1 | met, extracted |
@@ -55,19 +62,25 @@ layout checks come from `signoff run signoff/ota.toml` at the same commit
 | wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met, extracted |
 | supply_power | ≤ 14 mW | 7.92 mW | 7.92 | | | met, extracted |
 | powerdown_current | reported | 12.2 µA | 9.9 | 8.3 | 12.2 | stretch, extracted |
-| sha_output_cm_tight | ≤ 10 mV | 27.6 mV | 27.6 | 13.3 | 26.9 | stretch, missed |
+| sha_output_cm_tight | ≤ 10 mV | 27.7 mV | 27.7 | 13.5 | 26.9 | stretch, missed |
 | logic_reset | 0 outputs | 0 | 0 | | | met, RTL |
+| logic_bench | 0 failures | 0 | 0 | | | met, RTL around the model |
+| model_sndr | ≥ 49 dB | 54.80 dB | 55.22 | 55.23 | 54.80 | met, model |
+| model_agreement | ≤ 1 LSB | 1 LSB | 0 | 0 | 1 | met, model and extracted |
+| model_dnl_mismatch | ≤ 0.5 LSB | 0.18 LSB | 0.18 | | | stretch, model, 10 samples |
+| flow_routed | 0 violations | 0 | | | | met, flow |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.22, 0.633 ns | | | | met, flow |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.38, 0.155 ns | | | | met, flow |
 | ota_offset_sigma | ≤ 3 mV | 2.28 mV | 2.28 | | | met, extracted (vicm 0.5 V; 1.49 and 1.87 mV at 1.5 and 2.5 V) |
 | ota_dc_gain (own row) | ≥ 69 dB | 73.3 dB | 78.7 | 80.8 | 73.3 | met, extracted |
 | cm_feedforward_error (own row) | ≤ 24 mV | 19.9 mV | 13.0 | 5.7 | 19.9 | met, extracted |
 | ota_dc_gain_full_scale (own row) | ≥ 69 dB | 63.0 dB | 72.4 | 75.4 | 63.0 | stretch, missed at ff |
 | core_area | reported | 74,825 µm² | | | | stretch, drawn core |
-| model_sndr, model_agreement, logic_bench, flow_* | | | | | | not built |
-| model_dnl_mismatch | | | | | | stretch, not built |
 
 Supply power counts the analog core, the level shifters and the logic output
-buffers on transistors; the sequencer itself runs as RTL and its power is not
-in the figure. The power-down current is taken with CLK running; with CLK
+buffers on transistors. The sequencer itself runs as RTL there, and its routed
+layout draws about 30 uW at 5 MHz by OpenROAD's estimate with the logic
+bench's activity. The power-down current is taken with CLK running; with CLK
 stopped it is 0.002 to 0.065 µA, and `doc/powerdown_current.rst` shows that
 the rest is the clock path. The offset is the sigma of 30 fixed-seed mismatch
 samples at tt. `signoff/pending` gives the reason for every open row, and
@@ -79,8 +92,8 @@ The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
 to 1, and take steps of at most 5 ns between clock edges. The extracted OTA
 joins each device's parallel fingers into one transistor with a multiplier, so
 it simulates 76 transistors (the schematic's 72 and four groups of shorted
-dummies), not 448. An `adc_dc` run takes about 2.4 CPU-minutes with the
-extracted OTA, and the longest run of the sign-off takes 4.3.
+dummies), not 448. An `adc_dc` run takes about 2.2 CPU-minutes with the
+extracted OTA, and the longest single simulation of the sign-off takes 3.9.
 `doc/simulation_cost.rst` has the profile and the CPU time of each bench.
 
 ## Sign-off
@@ -108,7 +121,18 @@ gives it, and at the end the CPU and wall time and the codes against the ideal
 transfer. `make setup` adds the time pip takes to install the packages of
 `requirements.txt`, which depends on the network.
 
-Run the tests (measurement code and the sequencer's testbenches):
+Take a quick look at the converter's spectrum and linearity on the model at
+tt, from the committed parameter file `model/params/tt.txt` (a few seconds;
+the plots go to `build/model`):
+
+    make model
+
+`make model-params` fits that file again on transistors (about 1.5
+CPU-minutes), and `make flow` takes the sequencer through the stock OpenROAD
+flow and prints its routing violations, slack and power (about 2
+CPU-minutes).
+
+Run the tests (measurement code, the model and the sequencer's testbenches):
 
     make test
 
@@ -129,7 +153,7 @@ and rows, its layout checks and its layout fault. `make layout` builds
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys, Magic,
-Netgen, KLayout, Python 3 with numpy and pytest, and the SKY130 PDK under
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys,
+OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout, Python 3 with numpy and pytest, and the SKY130 PDK under
 `$PDK_ROOT`, all of which the machine kind provides; `make setup` installs the
 Python packages of `requirements.txt`.
