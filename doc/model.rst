@@ -82,7 +82,7 @@ and netlist (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``) as signoff gives them.
      - mdac_noise
 
 The MDAC is fitted as the SHA takes its residues, because the reference
-switches open at the end of phi1 and kick the residue by about 3 mV when
+switches open at the end of phi1 and kick the residue by about 3 mV at tt when
 d = +1, just as the SHA samples it. The fitted MDAC figures include that kick.
 
 The noise figures are estimates, because ngspice has no periodic noise
