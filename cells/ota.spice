@@ -41,17 +41,17 @@ xmnb1 foldnp cmi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2.5 ad=20.3 as=23.
 xmnb2 foldnn cmi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2.5 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ 375 um2 for offset; 150 to 300 uA at tt, vdsat under 0.4 V at 540 uA and ff
 
 * CM sense: averaging capacitors, refreshed from the shorted outputs in reset
-xcsp senp sx sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, ten times the sense gates
-xcsn senn sx sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, ten times the sense gates
+xcsp senp sx sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps the sense share near 0.8 against the sense node's wiring
+xcsn senn sx sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps the sense share near 0.8 against the sense node's wiring
 xmsrn senp rst sx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge on the sense node
 xmsrp senp rst_b sx vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on the sense node
 
 * CMFB amplifier, a degenerated pair on the averaged output
 xmc1 cs sx cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ senses the output CM; 20 um keeps its tail saturated at ff and the sense divider near 0.83
 xmc2 cr vcm cmt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ reference side on VCM
-xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm, shorted in hold
-xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm sets the hold-phase CM transconductance
-xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm, shorted in hold
+xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold
+xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm sets the hold-phase CM transconductance
+xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold
 xmcs1 cmt1 rst_b cmd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcs2 cmt2 rst_b cmd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcda cmt1 rst cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge

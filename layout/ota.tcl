@@ -258,7 +258,7 @@ set rows [list \
         [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
         [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
-        [res rcm 16 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
+        [res rcm 12 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
         [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
         [res rsense 21.5 cst1 cst2] \
         [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
@@ -295,8 +295,8 @@ set rows [list \
         [cap xct 27 vt vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \
-        [cap xcsp 7 senp sx] \
-        [cap xcsn 7 senn sx] \
+        [cap xcsp 10 senp sx] \
+        [cap xcsn 10 senn sx] \
         [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda]]]
 
 # name ports and probed nets
