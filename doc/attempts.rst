@@ -85,3 +85,37 @@ convert_corners (at most 1 LSB)
    (``sha_cm_ends``). With the inputs balanced
    (``doc/failures/summing-node-balance.rst``), full run at commit e78fb64:
    0 LSB at tt and ss, 1 LSB at ff (vicm 2.5 V). The row is met.
+
+sha_output_cm_ends at the ff_cold crossing (at most 30 mV)
+-----------------------------------------------------------
+
+The crossing is ff, -40 C, VDDA 3.6 V. Each attempt ran
+``signoff sim signoff/crossings/adc.toml sha_cm_ends --corner ff_cold`` on the
+extracted OTA; the worst error is the first hold at an ADC input CM of 2.5 V
+after the jump from 0.5 V.
+
+0. ``make crossings`` at commit 53c873e: 43.7 mV.
+1. Sense capacitors of 0.2 pF instead of 0.1 pF, so that the sense node's
+   88 fF of wiring takes a smaller share: 37.9 mV.
+2. As 1, with the CM detector's pairs drawn in 3 and 2 um fingers instead of
+   1.5 and 1 um: 37.9 mV. The detector's finger width is not the cause, and
+   the change was dropped.
+3. As 1, with the CMFB pair's degeneration resistors at 11 kohm instead of
+   15 kohm, which raises the hold-phase CM transconductance from 0.52 to
+   0.61 mS at ff_passive_high: 27.3 mV. The row is met at the crossing, and
+   this change was kept (commit e78b727). At ff the CM loop margins fell to
+   55.5 deg (MDAC) and 59.7 deg (SHA), against 45 deg.
+
+cm_feedforward_error at the ff_passive_high crossing (at most 24 mV)
+--------------------------------------------------------------------
+
+The crossing is ff, 105 C, VDDA 3.6 V with high resistors and capacitors. Each
+attempt ran ``signoff sim signoff/crossings/ota.toml ota_cm_dc --corner
+ff_passive_high``. The worst error is at an OTA input CM of about 0.9 V, where
+the feed-forward misses by about -11 uA.
+
+0. ``make crossings`` at commit 53c873e: 32.8 mV.
+1. Sense capacitors of 0.2 pF: 28.5 mV, sense divider 0.835.
+2. As 1, with the detector drawn in wider fingers: 28.9 mV.
+3. As 1, with 11 kohm CMFB degeneration: 23.6 mV. The row is met at the
+   crossing.
