@@ -9,7 +9,7 @@ xmnbc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=3 ad=0.46 as=0.46 p
 xmpb2 vbnr ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into the NMOS reference diode
 xmnbr vbnr vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS reference for the PMOS cascode bias
 xmnbs vbpc vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the PMOS cascode bias
-xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=1.5 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ narrow diode, Vsg of cascode plus the sources' headroom; 0.9 um keeps the cascode saturated at a 2.0 V output at ss and 105 C
+xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.1 l=1.5 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ narrow diode, Vsg of cascode plus the sources' headroom; 1.1 um lifts the gain at ff, 105 C and VDDA 3.0 V above 69 dB, where 0.9 um gave 68.9 dB
 
 * PMOS input pair with its tail and the current switch
 xmpt ps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ 300 uA tail, shared by both pairs through the switch

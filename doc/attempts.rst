@@ -119,3 +119,19 @@ the feed-forward misses by about -11 uA.
 2. As 1, with the detector drawn in wider fingers: 28.9 mV.
 3. As 1, with 11 kohm CMFB degeneration: 23.6 mV. The row is met at the
    crossing.
+
+ota_dc_gain at the ff_hot_low crossing (at least 69 dB)
+-------------------------------------------------------
+
+The crossing is ff, 105 C, VDDA 3.0 V; the worst gain is at an OTA input CM
+of 2.5 V. The PMOS cascode bias is a narrow diode (``xmpbc``) whose Vsg sets
+how the headroom below VDDA is split between the fold sources and the
+cascodes. Each attempt ran ``signoff sim signoff/crossings/ota.toml ota_gain
+--corner ff_hot_low`` on the extracted core.
+
+0. ``make crossings`` at commit 53c873e, diode 0.9 um wide: 68.88 dB.
+1. Diode 0.8 um wide, a lower cascode bias: 67.31 dB.
+2. Diode 1.1 um wide, a higher cascode bias: 70.38 dB. The row is met at the
+   crossing, and this change was kept. At the corners the gain at rest is
+   73.2 dB or more, and the full-scale stretch row reads 62.4 dB at ff
+   (63.0 dB before) and 68.7 dB at the ss_hot crossing (57.0 dB before).

@@ -291,7 +291,7 @@ set rows [list \
         [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
         [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
         [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
-        [mos p xmpbc 0.9 1.5 {vbpc {vbpc vdda}} vdda] \
+        [mos p xmpbc 1.1 1.5 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \
