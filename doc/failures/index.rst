@@ -34,4 +34,5 @@ Each note records one failure met while designing adc9, its cause and its fix.
    sense-node-coupling
    summing-node-balance
    reset-phase-kick
+   crossing-cm-and-gain
    tool-traps
