@@ -131,7 +131,7 @@ was made.
 
 The model bench takes a 4096-point sine of 821 cycles (100.22 kHz at
 500 kS/s) at 0.944 V peak, -0.5 dBFS, for the SNDR, and a ramp of 16,384
-conversions from -1.01 to +1.01 V for DNL and INL by code density. INL is
+conversions from -1.05 to +1.05 V for DNL and INL by code density. INL is
 measured against the line through the end transitions.
 
 Results
