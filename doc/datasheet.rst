@@ -122,13 +122,13 @@ be asserted in any period, and a conversion cut short gives no code.
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of commit 6c6c3af (``.ci/run`` in a fresh clone,
+Every figure is from the CI run of commit 5616307 (``.ci/run`` in a fresh clone,
 ``signoff run signoff/adc.toml`` and ``signoff run signoff/ota.toml``, both
 SIGNOFF PASS), worst over each row's conditions. The Source column says what
 was simulated. Extracted means the whole converter, or the SHA or MDAC level,
 with the extracted netlist of the drawn OTA core and the other blocks from
 their schematics. Model means the real-number model fitted at that corner from
-such runs. The transistor figures are the same as those of the run at e78fb64.
+such runs.
 
 .. list-table::
    :header-rows: 1
@@ -144,33 +144,33 @@ such runs. The transistor figures are the same as those of the run at e78fb64.
      - vicm 0.5, 1.5, 2.5 V
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 1 LSB
      - extracted
    * - SNDR
      - 100.2 kHz, -0.5 dBFS, 4096 samples
      - 55.22 dB
-     - 55.23 dB
-     - 54.80 dB
+     - 55.27 dB
+     - 54.86 dB
      - 49 dB
      - model
    * - ENOB
      - as SNDR
      - 8.88 bit
-     - 8.88 bit
-     - 8.81 bit
+     - 8.89 bit
+     - 8.82 bit
      -
      - model
    * - DNL, INL
      - ramp of 16,384 conversions
-     - 0.17, 0.15 LSB
-     - 0.18, 0.15 LSB
-     - 0.21, 0.32 LSB
+     - 0.21, 0.13 LSB
+     - 0.15, 0.15 LSB
+     - 0.25, 0.30 LSB
      -
      - model
    * - DNL under mismatch
      - 10 fixed-seed samples at tt
-     - 0.14 to 0.18 LSB
+     - 0.15 to 0.18 LSB
      -
      -
      - 0.5 LSB (stretch)
@@ -184,77 +184,85 @@ such runs. The transistor figures are the same as those of the run at e78fb64.
      - model, extracted
    * - Input-referred noise
      - estimate, see Noise
-     - 290 uV
-     - 244 uV
-     - 343 uV
+     - 285 uV
+     - 240 uV
+     - 336 uV
      -
      - model
    * - SHA output CM error, every hold of back-to-back conversions
      - ADC input CM 0.5 to 2.5 V, 50 mV steps and a 0.5 to 2.5 V jump
-     - 27.7 mV
-     - 13.5 mV
+     - 23.7 mV
+     - 6.8 mV
      - 26.9 mV
+     - 30 mV
+     - extracted
+   * - SHA hold error at the MDAC's sampling edge
+     - 0.95 V input, 45% hold
+     - 1.26 mV
+     - 1.08 mV
+     - 2.24 mV
+     - 1 mV (budget)
      - 30 mV
      - extracted
    * - MDAC settling to 1 mV
      - 2 V differential input step
-     - 26.2 ns
-     - 37.3 ns
-     - 21.3 ns
+     - 28.0 ns
+     - 40.5 ns
+     - 22.2 ns
      - 70 ns
      - extracted
    * - CM loop phase margin, lower of two breaks
      - SHA, hold and reset
-     - 69.5 deg
-     - 69.6 deg
-     - 66.4 deg
+     - 62.5 deg
+     - 62.9 deg
+     - 58.8 deg
      - 45 deg
      - extracted
    * - CM loop phase margin, lower of two breaks
      - MDAC, amplify and reset
-     - 67.8 deg
-     - 67.1 deg
-     - 64.8 deg
+     - 58.8 deg
+     - 58.8 deg
+     - 55.1 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - SHA, hold
-     - 75.6 deg
-     - 77.3 deg
-     - 75.1 deg
+     - 76.0 deg
+     - 77.5 deg
+     - 75.5 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - MDAC, amplify
-     - 76.8 deg
-     - 78.2 deg
-     - 76.1 deg
+     - 77.3 deg
+     - 78.5 deg
+     - 76.6 deg
      - 45 deg
      - extracted
    * - OTA DC gain in hold, outputs at rest
      - OTA input CM 0.5 to 2.5 V
-     - 78.7 dB
-     - 80.8 dB
-     - 73.3 dB
+     - 78.2 dB
+     - 79.9 dB
+     - 73.2 dB
      - 69 dB (own row)
      - extracted core
    * - OTA DC gain in hold, outputs at 1.0 and 2.0 V
      - OTA input CM 0.5 to 2.5 V
-     - 72.4 dB
-     - 75.4 dB
-     - 63.0 dB
+     - 70.1 dB
+     - 73.7 dB
+     - 62.4 dB
      - 69 dB (stretch)
      - extracted core
    * - CM feed-forward error in hold, DC
      - OTA input CM 0.5 to 2.5 V
-     - 13.0 mV
-     - 5.7 mV
-     - 19.9 mV
+     - 9.3 mV
+     - 4.2 mV
+     - 14.1 mV
      - 24 mV (own row)
      - extracted core
    * - OTA offset sigma, 30 samples
      - OTA input CM 0.5 / 1.5 / 2.5 V
-     - 2.28 / 1.49 / 1.87 mV
+     - 2.28 / 1.52 / 1.72 mV
      -
      -
      - 3 mV
@@ -282,7 +290,7 @@ such runs. The transistor figures are the same as those of the run at e78fb64.
      - extracted
    * - Supply power at 500 kS/s
      - analog core and logic buffers
-     - 7.92 mW
+     - 7.89 mW
      -
      -
      - 14 mW
@@ -351,30 +359,30 @@ adds a sample of that noise to every hold and every residue.
      - ss
      - ff
    * - SHA hold, ``.noise``
-     - 163 uV
-     - 133 uV
-     - 199 uV
+     - 158 uV
+     - 128 uV
+     - 194 uV
    * - SHA hold with kT/C
-     - 208 uV
-     - 175 uV
-     - 246 uV
+     - 204 uV
+     - 171 uV
+     - 242 uV
    * - MDAC residue, ``.noise``
-     - 217 uV
-     - 176 uV
-     - 261 uV
+     - 210 uV
+     - 171 uV
+     - 253 uV
    * - MDAC residue with kT/C
-     - 283 uV
-     - 238 uV
-     - 331 uV
+     - 278 uV
+     - 234 uV
+     - 325 uV
    * - Input-referred
-     - 290 uV
-     - 244 uV
-     - 343 uV
+     - 285 uV
+     - 240 uV
+     - 336 uV
 
 The input-referred figure is sigma_s^2 * 4/3 + sigma_m^2 / 3 under the root,
 with sigma_s the SHA's and sigma_m the MDAC's noise, because each later hold
 and residue is divided by a further gain of two. At ff it is above the
-300 uV that the plan budgeted, and the SNDR is still 54.8 dB.
+300 uV that the plan budgeted, and the SNDR is still 54.9 dB.
 
 Corners and crossings
 ---------------------
@@ -382,20 +390,20 @@ Corners and crossings
 The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
 runs each block's shortest bench once at six crossings of these ranges
-(``doc/crossings.rst``, commit 53c873e, extracted OTA, whose netlist is that of
-this run). At every crossing the bias generator, the MDAC (34.2 ns to settle
-at worst), the comparators, level shifters, clock generator and switch
-drivers work, and the enables keep 101 ns of setup. The SHA's output CM
-reaches 43.7 mV at ff, -40 C and VDDA 3.6 V, the OTA's DC gain at rest falls
-to 68.9 dB at ff, 105 C and VDDA 3.0 V, and the CM feed-forward error reaches
-32.8 mV at ff, 105 C with high passives. These misses are listed in
-``signoff/pending``. The model was not run at the crossings.
+(``doc/crossings.rst``, commit 7b6515a, the circuit of this run, extracted
+OTA). Every row of the specification holds at every crossing. The closest are
+the SHA's output CM after the jump to 2.5 V (29.6 mV at ff, -40 C and VDDA
+3.6 V), the CM feed-forward error (23.7 mV at ff, 105 C with high passives)
+and the OTA's DC gain at rest (69.3 dB at ss, -40 C, VDDA 3.6 V with high
+passives). The MDAC settles in 35.3 ns at worst and the enables keep 101 ns of
+setup. The full-scale gain, a stretch aim, reads 49.9 to 68.7 dB at five
+crossings. The model was not run at the crossings.
 
 Curves
 ------
 
 The plots are generated by ``doc/plots/make_plots.py`` from the sign-off
-folder of the CI run of commit 6c6c3af.
+folder of the CI run of commit 5616307.
 
 .. image:: plots/sha_output_cm.png
 
@@ -433,13 +441,13 @@ Limitations
 
 - At ff the bias generator gives 1.8 times its tt current. With a full-scale
   output and an OTA input CM of 0.5 V (the SHA's hold of an input at a CM of
-  2.5 V) the OTA's DC gain is 63.0 dB, short of the 69 dB aim, and the SHA's
-  hold error reaches 2.0 mV. The codes are within 1 LSB at ff.
+  2.5 V) the OTA's DC gain is 62.4 dB, short of the 69 dB aim, and the SHA's
+  hold error reaches 2.2 mV. The codes are exact at the four DC levels at ff.
 - The SHA's output CM stays within the 30 mV limit but not within the 10 mV
-  stretch aim, at every corner. With the extracted core the error rises
-  towards the ends of the input CM range at tt and ff, to 27.7 mV.
-- Three crossings outside the three corners miss a limit (Corners and
-  crossings).
+  stretch aim at tt and ff. With the extracted core the error rises towards
+  the ends of the input CM range, to 26.9 mV at ff.
+- The CM loop margins are 55.1 deg (MDAC) and 58.8 deg (SHA) at ff, against
+  45 deg, since the CMFB's transconductance was raised for the crossings.
 - The noise is an estimate from ``.noise`` and kT/C. The comparators' own noise
   and the latch offset are not in the model.
 - The OTA is the only drawn analog block. The other blocks are simulated from

@@ -257,7 +257,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        reads as a residue gain of 2.034.
      - The fault's entry in ``signoff/adc.toml`` (fails ``model_sndr``). A
        ``signoff sim`` of the model bench at tt with the patch applied to a
-       scratch copy of commit e68a1ba gave 46.0 dB.
+       scratch copy of commit e68a1ba gave 46.0 dB, and the fault's rerun in
+       the CI run of commit 5616307 gave 45.9 to 46.9 dB over the corners.
 
    * - C1
      - At ff and an OTA input CM of 0.5 V, one output at 1.0 V leaves the sink

@@ -78,7 +78,8 @@ their wiring:
 
 - The sense node ``sx`` runs in a slot five track pitches wide, about 1.7 um
   from its neighbours. Its coupling to
-  the two sense inputs differs by 3.1 fF, against 200 fF of sense capacitors.
+  the two sense inputs differed by 3.1 fF at commit e78fb64, against 200 fF of
+  sense capacitors (400 fF since commit e78b727).
 - The summing nodes ``inp`` and ``inn`` are shielded by VSS on both sides,
   their tracks span the same length in every channel, and every stub runs to
   the lower of the two tracks. The input CM moves by about a volt between
@@ -128,6 +129,10 @@ Wiring capacitance of the nets that set the OTA's speed and accuracy, from
      - 253.0, 88.1 fF
    * - all nets
      - 5.44 pF
+
+At commit 7b6515a the sense capacitors are 0.2 pF each and the CMFB and
+cascode-bias devices resized (``doc/failures/crossing-cm-and-gain.rst``).
+``make layout`` then extracts 88.2 fF on ``sx`` and 5.45 pF on all nets.
 
 Checks
 ------

@@ -137,7 +137,7 @@ measured against the line through the end transitions.
 Results
 -------
 
-From the CI run of commit 6c6c3af, on the extracted OTA core.
+From the CI run of commit 5616307, on the extracted OTA core.
 
 .. list-table::
    :header-rows: 1
@@ -148,51 +148,51 @@ From the CI run of commit 6c6c3af, on the extracted OTA core.
      - ff
    * - SNDR
      - 55.22 dB
-     - 55.23 dB
-     - 54.80 dB
+     - 55.27 dB
+     - 54.86 dB
    * - DNL, worst
-     - 0.17 LSB
-     - 0.18 LSB
      - 0.21 LSB
+     - 0.15 LSB
+     - 0.25 LSB
    * - INL, worst
+     - 0.13 LSB
      - 0.15 LSB
-     - 0.15 LSB
-     - 0.32 LSB
+     - 0.30 LSB
    * - sha_gain, sha_offset
-     - 0.99942, -0.06 mV
-     - 0.99926, +0.06 mV
-     - 0.99835, -0.26 mV
+     - 0.99945, -0.05 mV
+     - 0.99926, +0.05 mV
+     - 0.99829, -0.29 mV
    * - mdac_gain
-     - 2.00123
-     - 2.00138
-     - 2.00028
+     - 2.00104
+     - 2.00109
+     - 2.00056
    * - mdac_ref_up, mdac_ref_down
-     - 0.99877, 0.99892 V
-     - 0.99801, 0.99725 V
-     - 0.99831, 0.99850 V
+     - 0.99870, 0.99885 V
+     - 0.99796, 0.99725 V
+     - 0.99847, 0.99868 V
    * - sha_tau, sha_slew
-     - 2.7 ns, 232 V/us
-     - 3.9 ns, 204 V/us
-     - 2.0 ns, 292 V/us
+     - 2.9 ns, 222 V/us
+     - 4.1 ns, 188 V/us
+     - 2.2 ns, 279 V/us
    * - mdac_tau, mdac_slew
-     - 4.4 ns, 117 V/us
-     - 5.0 ns, 94 V/us
-     - 4.0 ns, 169 V/us
+     - 4.4 ns, 110 V/us
+     - 5.1 ns, 86 V/us
+     - 3.8 ns, 158 V/us
    * - Fit residual, SHA and MDAC
      - 0.01, 0.14 mV rms
-     - 0.10, 0.71 mV rms
-     - 0.19, 0.13 mV rms
+     - 0.08, 0.68 mV rms
+     - 0.22, 0.13 mV rms
    * - Agreement at ten DC levels
      - 0 LSB
      - 0 LSB
      - 1 LSB
 
-Under mismatch, ten fixed-seed samples at tt gave a worst DNL of 0.14 to
+Under mismatch, ten fixed-seed samples at tt gave a worst DNL of 0.15 to
 0.18 LSB. At ff the transistor converter gave 193, 506, 6 and 352 where the
 model gave 192, 507, 5 and 351 (at -0.2472, +0.9805, -0.9790 and +0.3741 V),
 and the other six codes agreed.
 
 The model bench's planted fault (``tests/faults/mdac_feedback_cap.patch``, one
-MDAC feedback capacitor drawn w=14.66 for 15.66) gave an SNDR of 46.0 to
-46.9 dB over the three corners in the same CI run, and failed the 49 dB row as
-it must.
+MDAC feedback capacitor drawn w=14.66 for 15.66) gave an SNDR of 45.9 to 46.9 dB
+over the three corners in the same CI run, and failed the 49 dB row as it
+must.

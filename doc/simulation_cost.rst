@@ -319,3 +319,84 @@ An ``agree`` run at ss made two transistor transients of 12.4 us, about
 2.3 minutes each, after its block runs of about 1 minute. A model bench run is
 about 1.1 CPU-minutes, of which the loop transient takes 45 s and the model's
 4096-point sine and 16,384-point ramp in Icarus about 6 s.
+
+After the crossing changes
+--------------------------
+
+The CI run of commit 5616307, after the OTA's sense capacitors, CMFB
+degeneration and cascode bias changed for the crossings
+(``doc/failures/crossing-cm-and-gain.rst``), took 217.2 CPU-minutes (12,888 s
+user and 143 s system) and 31.9 minutes of wall time, alone on eight cores.
+The transistor benches became slower with the changed OTA, by about a third
+for ``sha_cm`` and ``adc_dc`` and about twice for ``wake``. In six of the ten
+mismatch samples of the model bench the comparators' DC sweep needed gmin
+stepping at every point and took about 70 s instead of 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``sha_cm``
+     - 15
+     - 61.8
+     - 5.5
+   * - ``model``
+     - 13
+     - 27.4
+     - 3.0
+   * - ``adc_dc``
+     - 9
+     - 24.4
+     - 3.9
+   * - ``agree``
+     - 3
+     - 23.7
+     - 8.1
+   * - ``sha_loop``
+     - 15
+     - 23.4
+     - 2.1
+   * - ``mdac_loop``
+     - 15
+     - 18.3
+     - 1.6
+   * - ``wake``
+     - 3
+     - 14.7
+     - 5.3
+   * - ``power``
+     - 1
+     - 3.3
+     - 3.3
+   * - ``sha_cm_ends``
+     - 3
+     - 2.7
+     - 0.9
+   * - ``flow``
+     - 1
+     - 1.7
+     - 1.7
+   * - ``mdac_settle``
+     - 3
+     - 1.7
+     - 0.6
+   * - ``pd``
+     - 3
+     - 1.0
+     - 0.6
+   * - ``logic``, ``bias_start``
+     - 1, 3
+     - under 0.1
+     -
+   * - three faults (detector, MDAC capacitor, logic)
+     -
+     - 204 s of wall time, runs in parallel
+     -
+
+An ``agree`` run is one command that makes its block runs and then two
+transistor transients one after the other, so its longest run of 8.1 minutes
+holds no single simulation over 3.5 minutes (208 s, the first transient at
+ss).
