@@ -6,11 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.conversions import record  # noqa: E402
 from benches.model_blocks import Corner, characterise, run_ngspice, write_params  # noqa: E402
 from measure.codes import ideal_code  # noqa: E402
-from measure.converter import crossings, sampled_inputs, valid_codes  # noqa: E402
 from measure.linearity import code_diff  # noqa: E402
-from measure.wrdata import DataError, read_wrdata  # noqa: E402
+from measure.wrdata import DataError  # noqa: E402
 from model import run  # noqa: E402
 
 # Two runs of five levels: four within 5 mV of the first stage's thresholds
@@ -18,7 +18,6 @@ from model import run  # noqa: E402
 RUNS = ((0.2530, -0.2472, 0.9805, 0.1262, 0.0013),
         (0.2473, -0.2528, -0.9790, -0.6237, 0.3741))
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BITS = [f"v(d{k})" for k in range(8, -1, -1)]
 
 
 def transistor_codes(corner, name, levels):
@@ -45,13 +44,7 @@ def transistor_codes(corner, name, levels):
     deck.write_text("\n".join(lines))
     run_ngspice(corner, deck)
 
-    time, columns = read_wrdata(folder / "conversions.txt")
-    threshold = 0.5 * float(columns["v(vddd)"].max())
-    codes = valid_codes(time, columns["v(valid)"], [columns[b] for b in BITS], threshold)
-    samples = crossings(time, columns["v(xcore.sin)"], 0.5 * float(columns["v(vdda)"].max()),
-                        rising=False)
-    inputs = sampled_inputs([t for t, _ in codes], samples,
-                            columns["v(inp)"] - columns["v(inn)"], time)
+    _, _, codes, inputs = record(folder / "conversions.txt")
     found = [(code, x) for (_, code), x in zip(codes, inputs) if x is not None]
     if len(found) != len(levels):
         raise DataError(f"{name}: {len(found)} conversions with a known input, "

@@ -13,8 +13,8 @@ from measure.wrdata import DataError, read_wrdata  # noqa: E402
 BITS = [f"v(d{k})" for k in range(8, -1, -1)]
 
 
-def record():
-    time, columns = read_wrdata("conversions.txt")
+def record(path="conversions.txt"):
+    time, columns = read_wrdata(path)
     vddd = float(np.median(columns["v(vddd)"]))
     vdda = float(np.max(columns["v(vdda)"]))
     if vddd < 1.0:

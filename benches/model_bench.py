@@ -5,8 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.model_blocks import Corner, characterise, write_params  # noqa: E402
-from measure.linearity import dnl_inl_ramp  # noqa: E402
-from measure.spectrum import enob, sndr  # noqa: E402
+from measure.spectrum import enob  # noqa: E402
 from measure.wrdata import DataError  # noqa: E402
 from model import run  # noqa: E402
 
@@ -25,9 +24,7 @@ def main():
         # model noise draws from a fixed seed, one for each mismatch sample
         seed = run.DEFAULT_SEED + (corner.seed or 0)
         image = run.build(corner.folder)
-        codes = run.sine_codes(image, path, corner.folder, seed)
-        sndr_db = sndr(codes, run.SINE_CYCLES)
-        linearity = dnl_inl_ramp(run.ramp_codes(image, path, corner.folder, seed))
+        _, sndr_db, linearity = run.measure(image, path, corner.folder, seed)
     except (DataError, OSError, ValueError) as error:
         print(f"model: {error}")
         return 1

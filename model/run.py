@@ -68,6 +68,12 @@ def level_codes(image, params, folder, seed, levels):
                    f"+levels={path}")
 
 
+def measure(image, params, folder, seed):
+    """SNDR of the sine and linearity of the ramp; return (sine codes, SNDR, linearity)."""
+    codes = sine_codes(image, params, folder, seed)
+    return codes, sndr(codes, SINE_CYCLES), dnl_inl_ramp(ramp_codes(image, params, folder, seed))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Spectrum and linearity of the model.")
     parser.add_argument("params", help="parameter file")
@@ -77,9 +83,7 @@ def main():
     args = parser.parse_args()
     try:
         image = build(args.folder)
-        codes = sine_codes(image, args.params, args.folder, args.seed)
-        sndr_db = sndr(codes, SINE_CYCLES)
-        linearity = dnl_inl_ramp(ramp_codes(image, args.params, args.folder, args.seed))
+        codes, sndr_db, linearity = measure(image, args.params, args.folder, args.seed)
     except DataError as error:
         print(f"model: {error}")
         return 1
