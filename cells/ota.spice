@@ -49,9 +49,9 @@ xmsrp senp rst_b sx vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 * CMFB amplifier, a degenerated pair on the averaged output
 xmc1 cs sx cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ senses the output CM; 20 um keeps its tail saturated at ff and the sense divider near 0.83
 xmc2 cr vcm cmt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ reference side on VCM
-xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold
-xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm sets the hold-phase CM transconductance
-xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold
+xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold; equal to xrc2, so the three are one drawn string
+xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm sets the hold-phase CM transconductance, lowered from 15 kohm for the CM error at the ff crossings
+xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold; equal to xrc2, so the three are one drawn string
 xmcs1 cmt1 rst_b cmd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcs2 cmt2 rst_b cmd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcda cmt1 rst cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
