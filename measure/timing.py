@@ -46,3 +46,49 @@ def enable_margins(time, enable, latch_phase, threshold):
     if not margins:
         raise DataError("no enable edge is followed by a latch edge")
     return np.array(margins)
+
+
+def select_margins(time, sample, selects, threshold):
+    """Time from each falling edge of the sampling phase to the nearest edge of any select, in seconds.
+
+    A select that moves near the edge at which a bottom-plate sample is taken
+    changes the sampled charge, so the smallest of these margins is the figure.
+    """
+    time, (sample, *selects) = _check(time, sample, *selects)
+    if not selects:
+        raise DataError("no select waveform")
+    samples = crossings(time, sample, threshold, rising=False)
+    if samples.size == 0:
+        raise DataError("the sampling phase never falls")
+    edges = np.concatenate([crossings(time, select, threshold, rising=rising)
+                            for select in selects for rising in (True, False)])
+    if edges.size == 0:
+        raise DataError("no select ever changes")
+    return np.array([np.min(np.abs(edges - edge)) for edge in samples])
+
+
+def edge_steps(time, value, gate, edges, lead, departure):
+    """Signed largest excursion of a waveform across each clock edge, in its unit.
+
+    The excursion is taken from its value `lead` seconds before the edge until the
+    gate first leaves the level it holds at the edge by more than `departure`
+    (in volts), so that the gate's own switching is not counted.
+    """
+    time, (value, gate) = _check(time, value, gate)
+    steps = []
+    for edge in np.asarray(edges, dtype=float):
+        start = edge - lead
+        if start < time[0] or edge > time[-1]:
+            raise DataError(f"no record around the edge at {edge:g} s")
+        held = float(np.interp(edge, time, gate))
+        after = np.nonzero((time > edge) & (np.abs(gate - held) > departure))[0]
+        if after.size == 0:
+            raise DataError(f"the gate never moves after the edge at {edge:g} s")
+        stop = time[after[0]]
+        inside = time[(time > start) & (time < stop)]
+        instants = np.concatenate([[start], inside, [stop]])
+        excursion = np.interp(instants, time, value) - np.interp(start, time, value)
+        steps.append(excursion[np.argmax(np.abs(excursion))])
+    if not steps:
+        raise DataError("no clock edge to judge")
+    return np.array(steps)
