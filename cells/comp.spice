@@ -30,7 +30,7 @@ xrl6 y2 y vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ load unit
 
 * latch, on falls when x is below y
 xml0 t clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, sized with xml1 for 0.7 ns at ss
-xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 keeps the clock edge off the SHA output through the preamp; latch offset about 3 mV at the input
+xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 keeps the clock edge off the SHA output through the preamp; the preamp gain of about two divides its offset at the input
 xml2 q y t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml1
 xml3 op on p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, 20 fF loads
 xml4 on op q vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml3
