@@ -7,15 +7,15 @@ xmb2 vbn ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmb3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 0.1 V overdrive, tails keep saturation at ss
 
 * input pair, resistors to a common tail
-xma1 x inp sa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2, 2.9 mV sigma per device
-xma2 y inn sa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xma1
+xma1 x inp sa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 by 1 um, half the gate-drain coupling of the latch edge into the SHA output; 4 mV sigma per device
+xma2 y inn sa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xma1
 xra1 sa1 ta vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ 60 kohm, linear over the 0.25 V thresholds
 xra2 sa2 ta vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ matches xra1
 xmta ta vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 5 uA tail, copy of xmb3
 
 * reference pair, crossed onto the same loads
-xmr1 x refn sb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xma1
-xmr2 y refp sb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xma1
+xmr1 x refn sb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xma1
+xmr2 y refp sb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xma1
 xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ matches xra1
 xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ matches xra1
 xmtb tb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 5 uA tail, copy of xmb3
@@ -30,8 +30,8 @@ xrl6 y2 y vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ load unit
 
 * latch, on falls when x is below y
 xml0 t clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, sized with xml1 for 0.7 ns at ss
-xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 keeps the clock edge off the SHA output through the preamp; the preamp gain of about two divides its offset at the input
-xml2 q y t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml1
+xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2, half the clock edge that reaches the preamp nodes at 8 um2; the preamp gain of about two divides its offset at the input
+xml2 q y t vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml1
 xml3 op on p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, 20 fF loads
 xml4 on op q vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml3
 xml5 op on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration, twice xml3 for the weaker pmos
