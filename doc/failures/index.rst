@@ -28,6 +28,8 @@ Each note records one failure met while designing adc9, its cause and its fix.
    hold-error-zigzag
    cm-feedforward-miss
    cmfb-sink-gate-pole
+   reference-select-race
+   comparator-kick
    trim-pair-margin
    ff-full-scale-gain
    extraction-finger-merge
@@ -36,3 +38,5 @@ Each note records one failure met while designing adc9, its cause and its fix.
    reset-phase-kick
    crossing-cm-and-gain
    tool-traps
+   reference-select-race
+   comparator-kick
