@@ -38,5 +38,3 @@ Each note records one failure met while designing adc9, its cause and its fix.
    reset-phase-kick
    crossing-cm-and-gain
    tool-traps
-   reference-select-race
-   comparator-kick
