@@ -120,9 +120,17 @@ cm-dc:
 	  build/cm-dc-tt/spec/ota_cm_dc/tt_probe_1.0 build/cm-dc-ff/spec/ota_cm_dc/ff_probe_1.0 > build/ota_cm_dc.rst
 	mv build/ota_cm_dc.rst doc/ota_cm_dc.rst
 
-# each block's shortest bench at the crossings of the specification's ranges (recorded in doc/crossings.rst)
+# SHA output CM with 20 fixed-seed mismatch samples at tt and ff (recorded in doc/sha_cm_mismatch.rst,
+# misses too: the table names every sample and counts those over the limit)
+.PHONY: cm-mismatch
+cm-mismatch: rtl layout
+	-signoff sim signoff/mismatch/adc.toml sha_cm_ends --corner tt,ff --samples 20 -j 8 --out build/cm-mismatch
+	$(PYTHON) benches/mismatch_table.py build/cm-mismatch/spec/values.csv sha_output_cm_ends_mismatch 30 mV > build/sha_cm_mismatch.rst
+	mv build/sha_cm_mismatch.rst doc/sha_cm_mismatch.rst
+
+# each block's shortest bench and the converter's benches at the crossings of the specification's ranges (recorded in doc/crossings.rst)
 .PHONY: crossings
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) benches/cell_checks.py crossings
 
 # OTA core layout from the kit's PCells, and its picture in doc/plots

@@ -23,7 +23,15 @@ CROSSING_BENCHES = {
     "ota_gain": ("signoff/crossings/ota.toml", "OTA DC gain in hold at rest and at full scale"),
     "ota_cm_dc": ("signoff/crossings/ota.toml", "OTA CM feed-forward error in hold, DC"),
     "sha_cm_ends": ("signoff/crossings/adc.toml", "SHA output CM in conversions at input CM 0.5 V, then 2.5 V"),
+    "sha_loop": ("signoff/crossings/adc.toml", "SHA CM and differential loop margins over the OTA input CM"),
+    "mdac_loop": ("signoff/crossings/adc.toml", "MDAC CM and differential loop margins over the OTA input CM"),
     "mdac_settle": ("signoff/crossings/adc.toml", "MDAC residue settling after a 2 V step"),
+    "latch_edge": ("signoff/crossings/adc.toml", "reference selects against the SHA's residue sampling edge, "
+                   "and the comparators' kick on the SHA output CM"),
+    "adc_dc": ("signoff/crossings/adc.toml", "whole converter: code error at DC levels near full scale and near "
+               "the RSD thresholds, for each input CM"),
+    "wake": ("signoff/crossings/adc.toml", "whole converter: first valid code after power-down release, and "
+             "wrong codes with VDDA late"),
     "comp_check": ("signoff/crossings/adc.toml", BENCHES["comp_check"]),
     "lvlshift_delay": ("signoff/crossings/adc.toml", BENCHES["lvlshift_delay"]),
     "clkgen_check": ("signoff/crossings/adc.toml", BENCHES["clkgen_check"]),
