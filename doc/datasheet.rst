@@ -202,7 +202,6 @@ such runs.
      - 1.08 mV
      - 2.24 mV
      - 1 mV (budget)
-     - 30 mV
      - extracted
    * - MDAC settling to 1 mV
      - 2 V differential input step
