@@ -84,7 +84,9 @@ def edge_steps(time, value, gate, edges, lead, departure):
         after = np.nonzero((time > edge) & (np.abs(gate - held) > departure))[0]
         if after.size == 0:
             raise DataError(f"the gate never moves after the edge at {edge:g} s")
-        stop = time[after[0]]
+        last = after[0]
+        leave = np.abs(gate[last - 1:last + 1] - held)
+        stop = float(np.interp(departure, leave, time[last - 1:last + 1]))
         inside = time[(time > start) & (time < stop)]
         instants = np.concatenate([[start], inside, [stop]])
         excursion = np.interp(instants, time, value) - np.interp(start, time, value)

@@ -128,3 +128,12 @@ def test_latch_edge_script_fails_on_a_missing_or_garbled_record(tmp_path):
     assert run(tmp_path).returncode != 0
     (tmp_path / "latch_edge.txt").write_text(" time v(soutp)\n 0 x\n")
     assert run(tmp_path).returncode != 0
+
+
+def test_edge_step_ends_where_the_gate_leaves_between_coarse_timepoints():
+    time = np.arange(0, 200e-9, 0.5e-9)
+    ramp = np.clip((time - 101e-9) / 1e-9, 0, 1)
+    value = 1.5 - 1e-3 * (time >= 100.2e-9) + 5e-3 * ramp
+    gate = VDD * (1 - ramp)
+    steps = edge_steps(time, value, gate, [100e-9], 0.1e-9, 0.002 * VDD)
+    assert steps == pytest.approx([-1e-3], abs=0.05e-3)
