@@ -13,13 +13,15 @@ it lands on the output CM. A run of the same bench with the comparators fed
 through ideal copies of the SHA outputs, made once at ff to find the source and
 not kept, showed that about 1.6 mV of the step came from the comparators.
 
-Fix: the latch input devices went from 8 by 1 um to 4 by 1 um, and the preamp
-input and reference devices from 8 by 1 um to 4 by 1 um, which halves both
-couplings. ``latch_edge`` at commit d3dda7c gives 0.82, 1.10 and 1.07 mV at tt,
-ss and ff, and ``comp_check`` decides within 1.1 ns at every corner with no
-error at 2.5 mV from either threshold. Latch input devices of 2 by 1 um gave
-0.98 mV at ff, but the whole converter's operating point at tt then failed to
-converge, so 4 um2 was kept.
+Fix: the latch input devices went from 8 by 1 um to 3 by 1 um, and the preamp
+input and reference devices from 8 by 1 um to 4 by 1 um. ``latch_edge`` at
+commit 4249799 gives 0.69, 0.74 and 0.85 mV at tt, ss and ff, and 0.64 to 0.91 mV
+at the six crossings, where the comparators of commit fe2655d gave 2.06 mV at
+ff_hot_low and 2.65 mV at ff_cold. ``comp_check`` decides within 1.2 ns at
+every corner with no error at 2.5 mV from either threshold. Latch input
+devices of 2 by 1 um gave less kick, but the whole converter's operating point
+at tt then failed to converge. Latch inputs of 4 by 1 um converged but gave
+1.48 mV at ff_hot_low.
 
 The kick that the review of the landed specification read at ff (10 to 16 mV)
 was not reproduced: ``latch_edge`` reads the step from 0.1 ns before the CLK

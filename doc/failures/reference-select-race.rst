@@ -14,7 +14,7 @@ chains kept the sampled residue right.
 Fix: the decoder holds each comparator level in a latch that is transparent
 only while amp is low, and decodes the held levels. The decision is held from
 the comparators' latch edge until amp falls, and the selects then fall with
-amp about 2.3 ns after the sampling edge. ``latch_edge`` at commit d3dda7c gives a
-select margin of 2.34, 2.47 and 2.32 ns at tt, ss and ff, against the row's
+amp about 2.3 ns after the sampling edge. ``latch_edge`` at commit 4249799 gives a
+select margin of 2.34, 2.48 and 2.32 ns at tt, ss and ff (1.69 ns at ff_cold, the least of the six crossings) against the row's
 1 ns, and the planted fault ``tests/faults/refdec_live_decode.patch`` brings
 it back to 0.09, 0.14 and 0.06 ns.
