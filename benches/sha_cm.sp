@@ -15,17 +15,18 @@ set wr_vecnames
 op
 let centre = v(center)
 
-* List the levels within 0.25 V of the point in 50 mV steps, inside 0.5 to 2.5 V.
+* List the levels within 0.25 V of the point in 125 mV steps, inside 0.5 to
+* 2.5 V, so that the five points together cover the range on a 125 mV grid.
 * The list runs towards the nearer end of the range, and a point at either end
 * adds a jump to the other end and back, as a multiplexed input makes.
-let levels = vector(13)
+let levels = vector(7)
 let n = 0
 let k = 0
-while k lt 11
+while k lt 5
   if centre lt 1.5
-    let x = centre + 0.25 - 0.05 * k
+    let x = centre + 0.25 - 0.125 * k
   else
-    let x = centre - 0.25 + 0.05 * k
+    let x = centre - 0.25 + 0.125 * k
   end
   if x gt 0.4999 and x lt 2.5001
     let levels[n] = x

@@ -4,6 +4,9 @@ sha loop gain, broken at the CMFB output, the OTA input and the OTA output
 .include levels/sha.spice
 .include levels/mdac.spice
 
+* KLU factors the matrix faster than the default solver
+.option klu
+
 * supplies and references through their source impedance
 vdda vdda 0 {vdd}
 vvcm vcm0 0 1.5
@@ -83,6 +86,7 @@ let vc = v(center)
 let vd = v(vdda)
 set centre = "$&vc"
 set vddv = "$&vd"
+save v(tpp) v(tpn) v(gp) v(gn) i(vdp) i(vdn) v(cmo) v(cmi) i(vcmb) v(oap) v(oan) v(outp) v(outn) i(vcop) i(vcon)
 foreach offset -0.25 -0.225 -0.2 -0.175 -0.15 -0.125 -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25
   let vx = $centre + $offset
   if vx > 0.4999

@@ -12,7 +12,10 @@ xcmpl soutp soutn tapl taph clk cla cla_b cld ibcl vdda vddd 0 comp
 
 .control
 set num_threads=1
-dc vdiff -0.45 0.45 0.5m
+* Sweep in 5 mV steps. Some mismatch samples need gmin stepping at every
+* point, and the preamps are linear over a step, so the interpolated
+* thresholds move by about 1 uV against 0.5 mV steps.
+dc vdiff -0.45 0.45 5m
 set wr_singlescale
 set wr_vecnames
 wrdata comp.txt v(xcmph.x) v(xcmph.y) v(xcmpl.x) v(xcmpl.y)
