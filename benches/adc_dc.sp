@@ -14,9 +14,11 @@ vvddd vddd 0 {vddd}
 vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
 rpd pd0 pd 100
 
-* differential levels at mid-code, each for one conversion, switched in phi2;
-* the first conversion samples at about 2.25 us, ten clock periods after release
-.param l1=0.9502 l2=-0.9521 l3=0.2510 l4=-0.2529
+* Differential levels at mid-code, one for each conversion, switched in phi2.
+* Codes 509 and 2 lie at the ends of the swing, 320 and 191 next to the first
+* stage's thresholds. The first conversion samples at about 2.25 us, ten clock
+* periods after release.
+.param l1=0.9893 l2=-0.9912 l3=0.2510 l4=-0.2529
 vdiff diff 0 pwl(0 {l1} 2.4u {l1} 2.401u {l2} 4.4u {l2} 4.401u {l3} 6.4u {l3} 6.401u {l4})
 einp inp0 0 vol='{vicm} + 0.5*v(diff)'
 einn inn0 0 vol='{vicm} - 0.5*v(diff)'

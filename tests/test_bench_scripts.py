@@ -144,3 +144,19 @@ def test_sha_cm_refuses_a_garbled_record(tmp_path):
     sha_points(tmp_path / "points.txt", [1.0])
     (tmp_path / "sha_cm.txt").write_text(" time v(soutp)\n 0 1.5\n 1e-9 nan\n")
     assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
+
+
+def test_adc_dc_levels_sit_mid_code_and_reach_the_ends_of_the_swing():
+    sys.path.insert(0, str(ROOT))
+    from measure.codes import ideal_code
+
+    line = next(text for text in (ROOT / "benches" / "adc_dc.sp").read_text().splitlines()
+                if text.startswith(".param l1="))
+    levels = [float(field.split("=")[1]) for field in line.split()[1:]]
+    print("adc_dc levels", levels, [ideal_code(level) for level in levels])
+    assert len(levels) == 4
+    lsb = 1 / 256
+    for level in levels:
+        code = ideal_code(level)
+        assert ideal_code(level - 0.45 * lsb) == code == ideal_code(level + 0.45 * lsb)
+    assert ideal_code(levels[0]) >= 509 and ideal_code(levels[1]) <= 2
