@@ -5,12 +5,12 @@ adc9 wake-up from power-down, then a release with VDDA ramped up 1 us late
 .include benches/adc9_harness.inc
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_seq_cosim.vvp"] delay=500p
 
-* first case: VDDA up, power-down from the start, released at 0.2 us;
-* second case: power-down again at 7.4 us, VDDA removed, released at 10.2 us,
-* VDDA ramped back from 11.2 us
-vvdda vdda 0 pwl(0 {vdd} 7.6u {vdd} 7.8u 0 11.2u 0 11.4u {vdd})
+* First case: VDDA up, power-down from the start, released at 0.2 us. Second
+* case: power-down again at 4.5 us, after the first code and during the next
+* conversion, VDDA removed, released at 7.3 us, VDDA ramped back from 8.3 us.
+vvdda vdda 0 pwl(0 {vdd} 4.7u {vdd} 4.9u 0 8.3u 0 8.5u {vdd})
 vvddd vddd 0 {vddd}
-vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0 7.4u 0 7.4002u {vddd} 10.2u {vddd} 10.2002u 0)
+vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0 4.5u 0 4.5002u {vddd} 7.3u {vddd} 7.3002u 0)
 rpd pd0 pd 100
 
 * DC input at mid-code
@@ -23,7 +23,7 @@ rinn inn0 inn 100
 set num_threads=1
 save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
 * steps of at most 5 ns between clock edges, which keep their own short steps
-tran 5n 17.5u
+tran 5n 14.6u
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
