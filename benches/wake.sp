@@ -7,10 +7,11 @@ adc9 wake-up from power-down, then a release with VDDA ramped up 1 us late
 
 * First case: VDDA up, power-down from the start, released at 0.2 us. Second
 * case: power-down again at 4.5 us, after the first code and during the next
-* conversion, VDDA removed, released at 7.3 us, VDDA ramped back from 8.3 us.
-vvdda vdda 0 pwl(0 {vdd} 4.7u {vdd} 4.9u 0 8.3u 0 8.5u {vdd})
+* conversion, VDDA removed from 4.7 us, released at 5.6 us, VDDA ramped back
+* from 6.6 us.
+vvdda vdda 0 pwl(0 {vdd} 4.7u {vdd} 4.9u 0 6.6u 0 6.8u {vdd})
 vvddd vddd 0 {vddd}
-vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0 4.5u 0 4.5002u {vddd} 7.3u {vddd} 7.3002u 0)
+vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0 4.5u 0 4.5002u {vddd} 5.6u {vddd} 5.6002u 0)
 rpd pd0 pd 100
 
 * DC input at mid-code
@@ -23,7 +24,7 @@ rinn inn0 inn 100
 set num_threads=1
 save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
 * steps of at most 5 ns between clock edges, which keep their own short steps
-tran 5n 14.6u
+tran 5n 12.9u
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
