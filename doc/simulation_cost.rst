@@ -400,3 +400,217 @@ An ``agree`` run is one command that makes its block runs and then two
 transistor transients one after the other, so its longest run of 8.1 minutes
 holds no single simulation over 3.5 minutes (208 s, the first transient at
 ss).
+
+Cuts for a 170-minute CI
+------------------------
+
+CI took 217 CPU-minutes at 5616307 (table above) and 230 in a fresh clone of
+092b740, and it must stay within 170 with about 10 CPU-minutes of rows still
+to come. The cuts below take an estimated 57 CPU-minutes out of the benches
+without dropping a corner or an ``at`` point, and every row prints the same
+figure as before. Each bench was run at tt before the cuts (commit fe2655d)
+and after them (commit bd48c7c for ``sha_cm``, the loop benches and the
+comparator sweep, 3953966 for ``wake``) with ``signoff sim signoff/adc.toml
+BENCH --corner tt``, one or two runs at a time while other work shared the
+cores. CPU time is user plus system time of the whole command from
+``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 9 9 32
+
+   * - Bench
+     - Cut
+     - Runs
+     - Before (min)
+     - After (min)
+     - Figures before and after
+   * - ``sha_cm``
+     - Input CM levels 125 mV apart within 0.25 V of the point: five levels
+       instead of eleven, and at 0.5 and 2.5 V three and the jump instead of
+       six and the jump
+     - 5
+     - 16.6
+     - 8.9
+     - ``vocm_err_mv`` 23.678, 9.200, 9.768, 18.163 and 23.670 before,
+       23.672, 9.352, 9.764, 18.278 and 23.670 after (vicm 0.5 to 2.5 V)
+   * - ``model``
+     - Comparator DC sweep in 5 mV steps instead of 0.5 mV
+     - 11
+     - 23.9
+     - 13.1
+     - the same to the printed digits: ``sndr_db`` 55.218, ``dnl_lsb``
+       0.2115, mismatch ``dnl_lsb`` 0.1494 to 0.1829 over ten samples
+   * - ``sha_loop``
+     - KLU, and only the measured vectors saved
+     - 5
+     - 8.2
+     - 5.9
+     - every figure the same (``cm_pm_deg`` 65, 65, 63.82, 62.53, 62.53)
+   * - ``mdac_loop``
+     - as ``sha_loop``
+     - 5
+     - 6.5
+     - 4.9
+     - every figure the same (``cm_pm_deg`` 63.41, 63.41, 59.66, 58.81,
+       58.81)
+   * - ``wake``
+     - Second case from 4.5 us, VDDA at zero for 1.7 us instead of 3.4 us,
+       12.9 us instead of 17.5 us
+     - 1
+     - 3.0
+     - 2.2
+     - ``t_valid_us`` 4.0508 and ``bad_codes`` 0, both times
+   * - ``agree``
+     - Comparator sweep as in ``model``
+     - 1
+     - 6.6
+     - 6.1
+     - ``code_diff_lsb`` 0, both times
+
+At ss, ``sha_cm`` at vicm 1.5 V took 3.0 CPU-minutes before and 1.8 after
+(``vocm_err_mv`` 6.247 and 6.275 mV), and ``wake`` took 2.6 and 1.9
+(``t_valid_us`` 4.0508 and ``bad_codes`` 0 both times).
+
+What each cut gives up
+~~~~~~~~~~~~~~~~~~~~~~
+
+``sha_cm`` still warms the loops up with a conversion at the first level,
+steps the input CM sample by sample in one transient and makes the jump to
+the other end and back, as V1 requires. It gives up the levels between the
+125 mV grid points, and it steps the CM by 125 mV between conversions
+instead of 50 mV. The five points together still cover 0.5 to 2.5 V on one
+125 mV grid, with each window's edges and centre. In the run before, the
+worst level of each window lay at its edge, at the jump, or in the flat middle
+windows (1.0 and 1.5 V) where neighbouring levels differed by at most 0.8 mV.
+The figures moved by at most 0.15 mV, against the 1.4 mV by which the hold-end
+CM moves between a 1 ns and a 5 ns step (see Accuracy). The printed
+``hold_err_mv``, which no row judges, moved by up to 0.28 mV (1.128 to
+1.394 mV at vicm 0.5 V), because it is the worst over a different set of
+conversions.
+
+The comparator sweep of ``model`` and ``agree`` gives up nothing that the
+fit uses. The preamps are linear over a 5 mV step, so the interpolated
+thresholds moved by at most 1.6 uV (tt and samples 1 and 5). The saving is
+largest in the six mismatch samples whose sweep needs gmin stepping at every
+point. In sample 1 the sweep took 7.3 s instead of 85 s. A nodeset on the
+comparators' output latches, which sit at their metastable point in reset,
+and a 1 Mohm pull-down on them did not remove the gmin stepping, so its cause
+was not found and only the coarser sweep was kept.
+
+The loop benches give up nothing. Each ``ac`` solves its operating point
+again from the start, with gmin stepping, and in a test deck of three sweep
+points at tt this took 93% of the time (about 950 Newton iterations for each
+``ac``). KLU factors these faster, and saving only the vectors that
+``loop_pm.py`` reads kept that deck at 195 MB instead of 645 MB. The sweep of
+R9 (25 mV steps within 0.25 V of each point) and the 10 points per decade are
+kept, since halving the points per decade saved only 3%. Nodesets on the
+bias generator's nodes did not shorten the operating point (929 iterations
+either way).
+
+``wake`` gives up the second code of its first case (a steady-state code 2 us
+after the first, which ``adc_dc`` checks at every corner) and 1.7 us of the
+wait with VDDA at zero before the second release. The second case now
+powers down during a conversion, 0.15 us after the first code is read. The
+release still comes with VDDA absent and VDDA still returns 1 us after it, as
+R8 requires. Leaving out the 2.9 us of the second conversion saved only 4 s
+at tt (176 s against 180 s), although it removed a fifth of the timepoints,
+while shortening the stretch with VDDA at zero by 1.7 us saved 45 s more. A
+microsecond with VDDA at zero costs far more CPU time than one of converting.
+
+``adc_dc`` is not cut. Its near-full-scale levels moved from +0.9502 and
+-0.9521 V (codes 499 and 12) to +0.9893 and -0.9912 V, the middles of codes
+509 and 2 under the ideal transfer, so that a conversion takes the SHA and
+MDAC through the full swing (W3). At tt it gave codes 509, 2, 320 and 191 at
+every vicm, and at ss as well. At ff, vicm 2.5 V, it gave 508 and 3, an error
+of 1 LSB at both ends, which is the limit of ``convert_corners``. The other
+ff points gave 0 LSB. The deck at fe2655d, with the old first level, failed
+its operating point at tt, vicm 1.5 V, in both of two tries (gmin stepping,
+source stepping and the transient operating point all failed), while every
+run with the new levels converged.
+
+CPU time by corner
+~~~~~~~~~~~~~~~~~~
+
+The table gives each bench's CPU time after the cuts, from ``signoff sim
+signoff/adc.toml BENCH --corner tt`` and ``--corner ss,ff`` with one run at a
+time, while one other bench ran beside it and other work shared the cores. A
+corner's figure for a bench of several runs is the sum of its runs, read
+from the end times of the runs in order. ``model`` counts the ten mismatch
+samples at tt and one run at ss and at ff, as CI runs it. The last column is
+the longest single ngspice run at ss or ff (the runs at tt were timed only
+together), and for ``agree`` the longest of its transistor transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+     - Total (min)
+     - Longest at ss or ff (min)
+   * - ``sha_cm``
+     - 8.9
+     - 8.5
+     - 8.0
+     - 25.4
+     - 1.8 (ss, 2.0 V)
+   * - ``adc_dc``
+     - 7.3
+     - 6.5
+     - 5.9
+     - 19.7
+     - 2.4 (ss, 1.5 V)
+   * - ``agree``
+     - 6.1
+     - 5.2
+     - 5.3
+     - 16.6
+     - 2.3 (ff, second transient)
+   * - ``sha_loop``
+     - 5.9
+     - 5.9
+     - 4.7
+     - 16.5
+     - 1.5 (ss, 2.0 V)
+   * - ``model``
+     - 13.1
+     - 1.1
+     - 1.2
+     - 15.4
+     - 1.2 (ff, the whole run)
+   * - ``mdac_loop``
+     - 4.9
+     - 3.8
+     - 4.0
+     - 12.7
+     - 1.0 (ff, 2.0 V)
+   * - ``wake``
+     - 2.2
+     - 1.9
+     - 1.8
+     - 5.9
+     - 1.9 (ss), 2.2 at tt
+
+Every gating row held in the runs after the cuts. ``agree`` gave ``code_diff_lsb`` 0 at ss and 1
+at ff, the limit that W8 reports, and it was not run at ff before the cuts.
+``sha_cm`` gave at most 6.8 mV at ss and 26.985 mV at ff (vicm 2.5 V).
+
+Estimate for CI
+~~~~~~~~~~~~~~~
+
+Runs in CI share eight cores eight at a time and take more CPU time than the
+runs above, so the estimate scales each bench's CI figure at 5616307 by its
+own ratio of after to before at tt: 0.53 for ``sha_cm``, 0.93 for ``agree``,
+0.72 for ``sha_loop``, 0.75 for ``mdac_loop`` and 0.73 for ``wake`` (0.75 at
+ss). For ``model`` it is 0.55 at tt with the samples, and 0.58 when the runs
+at ss and ff are taken to save the 12 s that the sweep saved at tt. This
+gives ``sha_cm`` 33.0, ``model`` 15.8, ``adc_dc`` 24.4, ``agree`` 22.0,
+``sha_loop`` 16.8, ``mdac_loop`` 13.7 and ``wake`` 10.7 CPU-minutes, with
+10.4 for the benches left as they were (``power``, ``sha_cm_ends``,
+``flow``, ``mdac_settle``, ``pd``). The sign-off benches then take about 147
+CPU-minutes instead of 204, and the whole ``.ci/run`` about 160 instead of
+217, or about 170 with the rows still to come. This is an estimate from
+single benches, not a measured CI run, so measure the next CI run the same
+way before you add to it.
