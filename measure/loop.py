@@ -25,6 +25,11 @@ def phase_margin(freq, gain):
     Every downward crossing of unity gain is judged and the lowest margin is
     returned. A loop that never reaches or never leaves unity gain in the
     sweep cannot be judged and raises DataError.
+
+    The phase at unity gain is read modulo 360 degrees, so the margin lies in
+    (-180, 180]. The CM loops' gain turns through a whole extra turn of phase
+    far below unity gain, between 10 and 100 kHz, and the unwrapped phase
+    would otherwise read a margin 360 degrees too high.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -47,7 +52,8 @@ def phase_margin(freq, gain):
         share = low / (low - high)
         log_f = np.log10(freq[k]) + share * (np.log10(freq[k + 1]) - np.log10(freq[k]))
         crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
-        margins.append((180.0 + crossing_phase, 10 ** log_f))
+        margin = (180.0 + crossing_phase + 180.0) % 360.0 - 180.0
+        margins.append((180.0 if margin == -180.0 else margin, 10 ** log_f))
     margin, unity = min(margins)
     return margin, unity, 20 * np.log10(magnitude[0])
 

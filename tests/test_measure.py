@@ -38,6 +38,17 @@ def test_phase_margin_of_a_two_pole_loop():
         assert dc == pytest.approx(20 * math.log10(a0), abs=0.1)
 
 
+def test_phase_margin_reads_the_unity_gain_phase_modulo_a_turn():
+    # a whole turn of phase, taken in steps the unwrap follows, below unity gain
+    expected, _, _ = phase_margin(FREQ, two_pole(1e4, 1e4, 1e8))
+    turn = np.clip((np.log10(FREQ) - 4.0) / 0.05, 0, 1)
+    for sign in (1, -1):
+        slipped = two_pole(1e4, 1e4, 1e8) * np.exp(sign * 2j * np.pi * turn)
+        margin, _, _ = phase_margin(FREQ, slipped)
+        assert margin == pytest.approx(expected, abs=1e-6)
+    assert -180 < expected <= 180
+
+
 def test_phase_margin_tells_a_factor_of_two_in_the_second_pole():
     low, _, _ = phase_margin(FREQ, two_pole(1e4, 1e4, 1e8))
     high, _, _ = phase_margin(FREQ, two_pole(1e4, 1e4, 2e8))
