@@ -151,6 +151,7 @@ cores. "Before" is the deck at commit e385ff1. "After" is commit 7a7dda5 for
    * - ``pd``
      - one run
      - 0.5
+     - not recorded
      - 10.1 uA with CLK running before; 9.9 uA with CLK running and 0.002 uA
        with CLK stopped after, on a 3.5 us run instead of 2 us
    * - ``power``
