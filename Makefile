@@ -114,7 +114,7 @@ cell-checks:
 .PHONY: cm-dc
 cm-dc:
 	for corner in ss tt ff; do \
-	  signoff sim signoff/ota.toml ota_cm_dc --corner $$corner --schematic --at probe=1 -j 1 --out build/cm-dc-$$corner || exit 1; \
+	  signoff sim signoff/ota.toml ota_cm_dc --corner $$corner --schematic --samples 0 --at probe=1 -j 1 --out build/cm-dc-$$corner || exit 1; \
 	done
 	$(PYTHON) benches/cm_dc_table.py build/cm-dc-ss/spec/ota_cm_dc/ss_probe_1.0 \
 	  build/cm-dc-tt/spec/ota_cm_dc/tt_probe_1.0 build/cm-dc-ff/spec/ota_cm_dc/ff_probe_1.0 > build/ota_cm_dc.rst
