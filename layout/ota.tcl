@@ -234,8 +234,8 @@ proc place {group x y} {
 # list the rows, bottom to top
 set rows [list \
     [list \
-        [mos n xmnc1 20 3 [pairs foldnp [repeat 6 vbnc outp]] vss] \
-        [mos n xmnc2 20 3 [pairs foldnn [repeat 6 vbnc outn]] vss] \
+        [mos n xmnc1 20 3 [pairs foldnp [repeat 12 vbnc outp]] vss] \
+        [mos n xmnc2 20 3 [pairs foldnn [repeat 12 vbnc outn]] vss] \
         [mos n xmnbc 1.6 3 {vbnc {vbnc vss}} vss] \
         [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss] \
         [cap xccp 17.17 outp vss] \
@@ -288,10 +288,10 @@ set rows [list \
         [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
         [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
     [list \
-        [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
-        [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
-        [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
-        [mos p xmpbc 1.1 1.5 {vbpc {vbpc vdda}} vdda] \
+        [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
+        [mos p xmpc2 25 3 [pairs foldpn [repeat 12 vbpc outn]] vdda] \
+        [mos p xmpsc 25 3 [pairs stx [repeat 6 vbpc stg]] vdda] \
+        [mos p xmpbc 3.6 3 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \
