@@ -79,12 +79,12 @@ xmpfixc vtl vbpc vfc vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 p
 xmnfd vtl vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=6.96 as=10.44 pd=24.58 ps=36.58 $ 12 um fingers; tail reference diode
 xmtf1 cmt1 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
 xmtf2 cmt2 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
-xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; low-CM detector current diode
-xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ adds 0.375 times the low-CM detector current
-xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ adds 0.375 times the low-CM detector current
-xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM detector current diode, long against the copies' drain voltage
-xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node
-xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node
+xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=49.5 l=4 ad=7.18 as=7.5 pd=55.8 ps=58.3 $ 2.25 um fingers interleaved with its copies; four times the area of 24 by 2 for matching
+xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=2.61 as=2.93 pd=20.32 ps=22.9 $ 2.25 um fingers as in its diode; adds 4/11 times the low-CM detector current, the share that centres the hold CM error
+xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=2.61 as=2.93 pd=20.32 ps=22.9 $ 2.25 um fingers as in its diode; adds 4/11 times the low-CM detector current, the share that centres the hold CM error
+xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ high-CM detector current diode, four times the area of 8 by 4
+xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pushes 0.375 times the high-CM detector current into the tail node, area for matching
+xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pushes 0.375 times the high-CM detector current into the tail node, area for matching
 
 * slow CM trim loop, integrates the residual error onto the fast loop's reference
 xms1 vt sx cst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses the output CM
@@ -96,15 +96,15 @@ xmpsa cra cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=
 xmpsb vt cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load, output into the integrator
 xct vt vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, the slow loop's integrator
 
-* input common-mode detector, a 1/15 replica of the input stage
+* input common-mode detector, a 1/15 replica of the input stage in current
 xmpdt dps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ 20 uA, 1/15 of the input tail
-xmdp1 vdpd inp dps dps sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-CM sensing pair, 1/15 of the PMOS pair
-xmdp2 vdpd inn dps dps sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-CM sensing pair, 1/15 of the PMOS pair
-xmdsw dtsw vsw dps dps sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=1.74 as=3.48 pd=6.58 ps=12.58 $ replica of the current switch
-xmndsd dtsw dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=2.32 as=4.64 pd=8.58 ps=16.58 $ 8 um fingers; replica of the switched-current diode
-xmndst dns dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=2.32 as=4.64 pd=8.58 ps=16.58 $ 8 um fingers; replica NMOS tail
-xmdn1 vdnp inp dns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-CM sensing pair, 1/15 of the NMOS pair
-xmdn2 vdnp inn dns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-CM sensing pair, 1/15 of the NMOS pair
+xmdp1 vdpd inp dps dps sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 ad=2.18 as=2.9 pd=6.5 ps=8.75 $ low-CM sensing pair; 30 um2 for matching, W/L 7.5 keeps the replica's handover as wide as the input stage's
+xmdp2 vdpd inn dps dps sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 ad=2.18 as=2.9 pd=6.5 ps=8.75 $ low-CM sensing pair; 30 um2 for matching, W/L 7.5 keeps the replica's handover as wide as the input stage's
+xmdsw dtsw vsw dps dps sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 ad=4.35 as=5.8 pd=13 ps=17.5 $ replica of the current switch, twice a pair device
+xmndsd dtsw dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=4.64 as=9.28 pd=16.58 ps=33.16 $ 16 um fingers; replica of the switched-current diode, area for matching
+xmndst dns dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=4.64 as=9.28 pd=16.58 ps=33.16 $ 16 um fingers; replica NMOS tail, area for matching
+xmdn1 vdnp inp dns vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=1.45 as=1.93 pd=5.5 ps=7.5 $ high-CM sensing pair; 20 um2 for matching at the low-CM pair's W/L ratio to its input pair
+xmdn2 vdnp inn dns vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=1.45 as=1.93 pd=5.5 ps=7.5 $ high-CM sensing pair; 20 um2 for matching at the low-CM pair's W/L ratio to its input pair
 
 * output compensation
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF floor on the load, so the CM loop keeps its margin in reset

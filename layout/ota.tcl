@@ -245,10 +245,11 @@ set rows [list \
         [mos n sinks 15 2.5 [pairs vss [repeat 5 cmi foldnp cmi foldnn]] vss]] \
     [list \
         [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss] \
-        [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
-        [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
-        [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
-        [mos n ndetect 1 1 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
+        [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vtl vtl vtl cmt2}] vss] \
+        [mos n dreplica 16 4 [pairs vss {dtsw dtsw dtsw dns}] vss] \
+        [mos n lowcopy 2.25 4 [pairs vss [list vdpd cmt1 vdpd cmt2 {*}[repeat 3 vdpd vdpd] vdpd cmt2 vdpd cmt1 \
+            {*}[repeat 5 vdpd vdpd] vdpd cmt1 vdpd cmt2 {*}[repeat 3 vdpd vdpd] vdpd cmt2 vdpd cmt1]] vss] \
+        [mos n ndetect 2.5 2 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
     [list \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
@@ -277,7 +278,7 @@ set rows [list \
         [mos p xmpdt 10 2 [pairs vdda {ib dps}] vdda] \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
         [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
-        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw inp vdpd inn vdpd vsw dtsw
+        [mos p pdetect 3.75 2 [pairs dps {vsw dtsw inp vdpd inn vdpd vsw dtsw
                                          vsw dtsw inn vdpd inp vdpd vsw dtsw} 1] dps]] \
     [list \
         [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
@@ -285,8 +286,8 @@ set rows [list \
         [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
         [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
         [mos p xmpfixc 6 1 {vbpc {vtl vfc}} vdda] \
-        [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
-        [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
+        [mos p xmpdnd 8 8 [pairs vdda {vdnp vdnp}] vdda] \
+        [mos p highcopy 6 8 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
     [list \
         [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
         [mos p xmpc2 25 3 [pairs foldpn [repeat 12 vbpc outn]] vdda] \
