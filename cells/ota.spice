@@ -82,9 +82,9 @@ xmtf2 cmt2 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=
 xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=49.5 l=4 ad=7.18 as=7.5 pd=55.8 ps=58.3 $ 2.25 um fingers interleaved with its copies; four times the area of 24 by 2 for matching
 xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=2.61 as=2.93 pd=20.32 ps=22.9 $ 2.25 um fingers as in its diode; adds 4/11 times the low-CM detector current, the share that centres the hold CM error
 xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=2.61 as=2.93 pd=20.32 ps=22.9 $ 2.25 um fingers as in its diode; adds 4/11 times the low-CM detector current, the share that centres the hold CM error
-xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ high-CM detector current diode, four times the area of 8 by 4
-xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pushes 0.375 times the high-CM detector current into the tail node, area for matching
-xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pushes 0.375 times the high-CM detector current into the tail node, area for matching
+xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM detector current diode; 6 um for matching, where 8 um slowed the feed-forward too much
+xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node; length as its diode
+xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node; length as its diode
 
 * slow CM trim loop, integrates the residual error onto the fast loop's reference
 xms1 vt sx cst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses the output CM

@@ -286,8 +286,8 @@ set rows [list \
         [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
         [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
         [mos p xmpfixc 6 1 {vbpc {vtl vfc}} vdda] \
-        [mos p xmpdnd 8 8 [pairs vdda {vdnp vdnp}] vdda] \
-        [mos p highcopy 6 8 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
+        [mos p xmpdnd 4 6 [pairs vdda {vdnp vdnp}] vdda] \
+        [mos p highcopy 3 6 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
     [list \
         [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
         [mos p xmpc2 25 3 [pairs foldpn [repeat 12 vbpc outn]] vdda] \
