@@ -135,3 +135,81 @@ cascodes. Each attempt ran ``signoff sim signoff/crossings/ota.toml ota_gain
    crossing, and this change was kept. At the corners the gain at rest is
    73.2 dB or more, and the full-scale stretch row reads 62.4 dB at ff
    (63.0 dB before) and 68.7 dB at the ss_hot crossing (57.0 dB before).
+
+ota_dc_gain_full_scale (at least 69 dB)
+---------------------------------------
+
+The row gates at tt, ss and ff since commit 9d67e20. The worst case was the
+1.0 V output at an OTA input CM of 0.5 V at ff, and at the crossing
+ff_hot_low the 2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
+``benches/ota_gain.sp`` on the schematic, each a single DC run per point.
+
+0. Commit fe2655d, ``signoff sim signoff/ota.toml ota_gain`` on the extracted
+   core: 70.1 dB at tt, 73.7 dB at ss, 62.4 dB at ff, and 49.9 dB at
+   ff_hot_low.
+1. The bias forced to 1.0, 1.3 and 1.6 times its tt current at ff: 65.4, 66.1
+   and 64.2 dB at 0.5 V. Headroom alone did not set the gain
+   (``doc/failures/pmos-cascode-impact-ionisation.rst``).
+2. The NMOS cascode-bias diode at 0.9, 1.2 and 1.6 um: 40.6, 50.8 and 59.9 dB
+   at ff, 0.5 V. A narrower diode starves the cascodes at ff and a wider one
+   the sinks at tt.
+3. The bias core in N diffusion, 1.48 times tt at ff in place of 1.91: 64.9 dB
+   at ff and 61.7 dB at ff_hot_low. With NMOS cascodes of 480 by 3 um and
+   PMOS cascodes of 600 by 1.5 um as well: 68.2 and 62.9 dB.
+4. PMOS cascodes of 400 by 2 um: 75.2 dB at tt but 42.7 dB at ff, from the
+   2 um model's impact ionisation.
+5. PMOS cascodes of 600 by 3 um, the PMOS cascode-bias diode 3.6 by 3 um, NMOS
+   cascodes of 480 by 3 um and the N-diffusion bias core: 71.2 dB or more at
+   every point of tt, ss, ff, ff_hot_low and ss_hot. Kept.
+6. Attempt 5 drawn. ``signoff run signoff/ota.toml`` at commit c463b72 on
+   the extracted core: 79.51 dB at tt, 81.18 dB at ss and 72.98 dB at ff (all
+   at 0.5 V), with 79.11 dB or more at rest. ``signoff sim
+   signoff/crossings/ota.toml ota_gain`` at the same commit: 71.88 dB at
+   ff_hot_low, 75.32 dB at ss_hot and 79.68 dB at ff_cold (the worst point of
+   each). The row is met, at the crossings too.
+
+Wider sinks (300 by 2.5 um) added about 1 dB at ff and were left out, because
+their gates load the CMFB's slowest node (``doc/failures/cmfb-sink-gate-pole.rst``).
+
+cm_feedforward_error with mismatch (at most 24 mV, 20 samples)
+---------------------------------------------------------------
+
+Since commit a9c1ff5 every one of 20 fixed-seed samples at tt, ss and ff must
+hold the row. Each figure is from ``signoff sim signoff/ota.toml ota_cm_dc``
+on the extracted core unless the schematic is named.
+
+0. Commit fe2655d at ff: 14.1 mV nominal, 6.9 to 31.4 mV over the samples
+   (sigma 6.9 mV).
+1. After the full-scale gain changes (commit 9d67e20) the nominal error at ff
+   rose to 23.3 mV.
+2. A 5 mV gate offset on each device in turn, scaled by each device's
+   mismatch sigma, on the schematic at ff and commit 9d67e20: 7.9 mV of total
+   sigma, 7.7 mV of it (in quadrature) from the detector. The largest shares
+   were the replica switch (4.2 mV), each low-CM pair device (3.0 mV), the
+   replica tail (2.7 mV), the CMFB sense load ``xmpcs`` (2.4 mV), the
+   steering copy ``xmnsc`` (2.0 mV) and the low-CM copy ``xmtp1`` (2.0 mV).
+3. Every detector device and the tail and steering copies at four times the
+   area, length doubled: up to 70 mV nominal on the schematic, from the
+   changed ratios between devices of unequal length. Dropped.
+4. Detector pairs at four times the area with W and L doubled: +17 mV at
+   1.3 V on the schematic. Twice the width at 1 um: -40 mV
+   (``doc/failures/detector-replica-shape.rst``). Dropped.
+5. Pairs of 15 by 2 um, switch 30 by 2 um, NMOS pair 10 by 2 um, and the
+   replica tail diodes and both copy mirrors at four times the area with W
+   and L doubled: 16.0 mV nominal at ff, 10.2 to 25.5 mV over the samples
+   (sigma 4.1 mV).
+6. As 5, with the low-CM copies cut to 0.36 of the diode in narrower fingers:
+   7.3 to 17.7 mV at ff, but 19.6 and 21.9 mV nominal at tt and ss.
+7. As 5, the low-CM copies and their diode in one group of 2.25 um fingers,
+   8 against 22 (4/11 in place of 3/8): 9.8, 12.2 and 12.3 mV nominal at tt,
+   ss and ff. Over the samples 7.9 to 18.9 mV at tt, 7.2 to 23.7 mV at ss and
+   7.6 to 20.7 mV at ff (``signoff run signoff/ota.toml`` at commit e8e73b0).
+   But ``sha_cm`` at tt and an ADC input CM of 2.25 V then read 33.8 mV,
+   because the 8 um high-CM mirror was slow
+   (``doc/failures/detector-mirror-speed.rst``).
+8. As 7, with the high-CM mirror at 8 by 6 and 3 by 6 um and the bias
+   resistors 2 um wide. ``signoff run signoff/ota.toml`` at commit c463b72:
+   7.4 to 23.5 mV over the samples at ff, 8.7 to 18.8 mV at tt and 7.3 to
+   20.4 mV at ss. The row is met, with 0.5 mV to spare at ff. ``sha_cm`` at
+   tt and 2.5 V reads 28.6 mV, above the project's 24 mV and below the
+   specification's 30 mV.

@@ -32,8 +32,8 @@ on ``dps``. Every NMOS body is the substrate, tied to the one VSS.
    * - 2
      - CMFB mirror cascode, folding sinks
    * - 3
-     - tail and steering copies, CMFB tail, detector replica tail, NMOS
-       detector pair
+     - tail and steering copies, CMFB tail, detector replica tail, low-CM
+       detector diode with its copies, NMOS detector pair
    * - 4
      - trim and sense pairs, bias, hold switches of the CMFB degeneration,
        resistors, NMOS and PMOS input pairs, CMFB pair
@@ -61,6 +61,11 @@ Matching
        (switch fingers or dummies)
    * - Folding sinks (``xmnb1``/``xmnb2``)
      - Interdigitated ABAB in one diffusion
+   * - Low-CM detector diode and copies (``xmndpd``, ``xmtp1``/``xmtp2``)
+     - One group of 2.25 um fingers, 22 and 8, with the copies' units spread
+       through the diode's. The extracted netlist keeps each finger's width,
+       so a mirror drawn in unequal fingers changes its ratio
+       (``doc/failures/detector-replica-shape.rst``)
    * - CMFB pair (``xmc1``/``xmc2``)
      - Four ringed units ABAB, because the two halves have different sources
 
@@ -101,7 +106,7 @@ device per finger, and ``layout/merge_fingers.py`` joins fingers with the same
 nets, width and length into one device with ``m`` (and the kit's ``mult``, so
 that mismatch scales with the total gate area). The two OTAs of the converter
 then simulate 76 transistors each (the schematic's 72 and four groups of
-shorted dummies), not 448, with the same widths, junctions and wiring
+shorted dummies), not 516, with the same widths, junctions and wiring
 capacitance. ``signoff`` checks that this netlist matches the schematic and
 holds Magic's capacitance (``doc/failures/extraction-finger-merge.rst``).
 
@@ -133,6 +138,11 @@ Wiring capacitance of the nets that set the OTA's speed and accuracy, from
 At commit 7b6515a the sense capacitors are 0.2 pF each and the CMFB and
 cascode-bias devices resized (``doc/failures/crossing-cm-and-gain.rst``).
 ``make layout`` then extracts 88.2 fF on ``sx`` and 5.45 pF on all nets.
+At commit c463b72 the PMOS cascodes are 3 um long, the NMOS
+cascodes twice as wide, and the detector pairs and low-CM mirror four to five
+times their former area, and the core is 129,070 um2. ``make layout`` then
+extracts 116.3 fF on ``sx``, 164.9 fF on each of ``inp`` and ``inn``, 421.5
+and 377.9 fF on ``outp`` and ``outn``, and 8.66 pF on all nets.
 
 Checks
 ------

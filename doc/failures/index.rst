@@ -36,3 +36,8 @@ Each note records one failure met while designing adc9, its cause and its fix.
    reset-phase-kick
    crossing-cm-and-gain
    tool-traps
+   pmos-cascode-impact-ionisation
+   bias-spread-headroom
+   detector-replica-shape
+   detector-mirror-speed
+   bias-power-down-edge
