@@ -114,7 +114,9 @@ def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
     processes = {}
     for corner in corners:
         out = out_root / f"{bench}-{corner}"
-        command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+        # nominal runs only: the mismatch rows have their own records
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                   "--out", str(out)]
         processes[corner] = (subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
                                               stderr=subprocess.STDOUT, text=True), out)
     results = {}
