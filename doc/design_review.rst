@@ -309,3 +309,70 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - None needed: the loop benches already give those nodes 1 Gohm to the
        outputs and 1 GH to their DC feedback, which act below 2 kHz.
      - ``sha_loop`` and ``mdac_loop`` as defined.
+   * - W1
+     - The comparators reset when CLK falls and the reference decoder read
+       their live outputs, so their reset state (d = -1) swung the MDAC's
+       reference 0.2 to 0.5 ns from the SHA's residue sampling edge (p1e).
+     - critical
+     - The decoder holds each comparator level in a latch that is transparent
+       only while amp is low (``doc/failures/reference-select-race.rst``). A
+       planted fault (``tests/faults/refdec_live_decode.patch``) decodes the
+       live levels again.
+     - ``latch_edge`` and its row ``select_margin`` (at least 1 ns) at every
+       corner: 2.34, 2.48 and 2.32 ns at tt, ss and ff against 0.15, 0.17
+       and 0.10 ns before (``signoff sim`` at commit 4249799), 1.69 ns or
+       more at the six crossings, and 0.09, 0.14 and 0.06 ns with the fault.
+   * - W2
+     - cm_feedforward_error at ff spans 6.9 to 31.4 mV over 20 fixed-seed
+       samples, and the comparators' latch edge moves the SHA output CM
+       before the MDAC samples it.
+     - critical
+     - The comparators' latch inputs went to 3 by 1 um and their input
+       devices to 4 by 1 um (``doc/failures/comparator-kick.rst``). A
+       detector sized for matching held the samples but slowed the first
+       hold after a CM jump past the specification's 30 mV, so it was not
+       taken (``doc/attempts.rst``).
+     - ``latch_edge`` and its row ``comp_kick`` (half the 2.72 mV read at ff
+       before): 0.69, 0.74 and 0.85 mV at tt, ss and ff (commit 4249799).
+       ``sha_output_cm_margin`` (24 mV) met: 22.7 mV at worst at ff (commit
+       8660df0). ``cm_feedforward_error_mismatch`` and the ``make
+       cm-mismatch`` record (``doc/sha_cm_mismatch.rst``) stand in
+       ``signoff/pending``.
+   * - W3
+     - At ff, 105 C, VDDA 3.0 V and an OTA input CM of 0.5 V the full-scale
+       gain is 49.9 dB; no bench converted closer to full scale than
+       +-0.95 V.
+     - major
+     - ``ota_dc_gain_full_scale`` gates at tt, ss and ff, and ``adc_dc``
+       converts +0.9893 and -0.9912 V, the middles of codes 509 and 2. A core
+       with 3 um PMOS cascodes and an N-diffusion bias reached 72.98 dB at ff
+       but was not taken (see W2).
+     - ``ota_gain`` in ``signoff/ota.toml``: 62.4 dB at ff with the landed
+       core, in ``signoff/pending`` with its attempts. ``adc_dc`` in the CI
+       record.
+   * - W4
+     - The crossings ran one short bench per block, never the converter's
+       benches.
+     - major
+     - ``make crossings`` also runs ``sha_cm_ends``, ``sha_loop``,
+       ``mdac_loop``, ``mdac_settle``, ``latch_edge``, ``adc_dc`` and
+       ``wake`` at the six crossings, nominal only.
+     - ``doc/crossings.rst``, with every miss listed in ``signoff/pending``.
+   * - W5
+     - A fresh-clone CI took 230 CPU-minutes, past a 2-core machine's 120
+       minutes.
+     - critical
+     - ``sha_cm`` steps 125 mV within each point's window, the comparator
+       sweep of the model bench 5 mV, the loop benches save only what they
+       measure, and ``wake`` runs 12.9 us (``doc/simulation_cost.rst``).
+     - ``doc/simulation_cost.rst`` and the CPU time of the last CI run.
+   * - W9
+     - The stretch row ``sha_output_cm_tight`` was missed and not listed,
+       the datasheet's hold-error row had a cell too many, and
+       ``doc/ota_cm_dc.rst`` was from an older commit.
+     - minor
+     - Every unmet figure, stretch rows and records outside CI too, stands in
+       ``signoff/pending``; the row has five cells; ``make cm-dc`` draws no
+       mismatch samples and was run again.
+     - ``signoff/pending``; ``doc/ota_cm_dc.rst`` from ``make cm-dc`` at
+       commit a570adc.

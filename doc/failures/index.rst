@@ -38,3 +38,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    reset-phase-kick
    crossing-cm-and-gain
    tool-traps
+   loop-phase-wrap
