@@ -183,6 +183,9 @@ ff, and stands in ``signoff/pending``. Each figure is from ``signoff sim
 signoff/ota.toml ota_cm_dc`` on the extracted core unless the schematic is
 named.
 
+The landed core gives 6.84 to 31.41 mV over the 40 samples, 7 of them over
+24 mV (CI run of commit 5b3398d).
+
 0. Commit fe2655d at ff: 14.1 mV nominal, 6.9 to 31.4 mV over the samples
    (sigma 6.9 mV).
 1. After the full-scale gain changes (commit 9d67e20) the nominal error at ff

@@ -105,7 +105,12 @@ and phi2 the falling edge, with a non-overlap gap of about 3 ns between them.
      - idle
 
 The comparators decide at every rising edge on the value that the SHA holds,
-and the sequencer adds the nine decisions. The code of a conversion appears on
+and the sequencer adds the nine decisions. The MDAC's reference decoder holds
+each decision from the comparators' latch edge until the amplify phase ends,
+because the comparators reset at the falling edge while the SHA still samples
+the residue. No reference select then moves within 2.3 ns of the SHA's
+residue sampling edge at any corner, or within 1.6 ns at the crossings
+(``latch_edge``). The code of a conversion appears on
 D at the rising edge that starts period 0 of the next one, 1.9 us after its
 input was sampled, and VALID is high for that one period. Conversions follow
 one another without a gap, so you read D on the falling edge of CLK while VALID

@@ -615,3 +615,90 @@ CPU-minutes instead of 204, and the whole ``.ci/run`` about 160 instead of
 217, or about 170 with the rows still to come. This is an estimate from
 single benches, not a measured CI run, so measure the next CI run the same
 way before you add to it.
+
+With the select-margin bench and the mismatch rows
+--------------------------------------------------
+
+The CI run of commit 5b3398d (``.ci/run`` in a fresh clone, empty HOME, eight
+cores) took 148.9 CPU-minutes (8,833.5 s user and 98.3 s system) and 23.9
+minutes of wall time. ``make crossings`` ran beside it at the lowest
+priority, on the same eight cores, so the CPU time may read a few percent
+high. The table reads each run's time from its folder (from the deck written
+to the post script's log), which for one-thread runs sharing eight cores is
+close to its CPU time. The runs add up to 142 minutes, and the faults (158 s
+of wall time, in parallel), the build and the tests take the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``sha_cm``
+     - 15
+     - 28.6
+     - 2.2
+   * - ``agree``
+     - 3
+     - 21.7
+     - 7.4 (one command: block runs and two transients)
+   * - ``adc_dc``
+     - 9
+     - 20.4
+     - 2.5
+   * - ``model``
+     - 13
+     - 15.6
+     - 1.4
+   * - ``sha_loop``
+     - 15
+     - 15.6
+     - 1.5
+   * - ``mdac_loop``
+     - 15
+     - 13.3
+     - 1.2
+   * - ``wake``
+     - 3
+     - 7.6
+     - 2.6
+   * - ``ota_cm_dc`` (3 nominal runs, 40 samples at tt and ff)
+     - 43
+     - 5.6
+     - 0.2
+   * - ``sha_cm_ends``
+     - 3
+     - 2.8
+     - 1.0
+   * - ``ota_offset`` (30 samples at three input CMs)
+     - 90
+     - 2.7
+     - 0.1
+   * - ``power``
+     - 1
+     - 2.2
+     - 2.2
+   * - ``flow``
+     - 1
+     - 2.0
+     - 2.0
+   * - ``mdac_settle``
+     - 3
+     - 1.9
+     - 0.6
+   * - ``latch_edge``
+     - 3
+     - 1.1
+     - 0.4
+   * - ``pd``
+     - 3
+     - 0.8
+     - 0.3
+   * - ``ota_gain``, ``bias_start``, ``logic``
+     - 9, 3, 1
+     - 0.4
+     - under 0.1
+
+On a 2-core machine the same run would take about 75 minutes of simulation
+and a few of build and tests, inside CI's 120.
