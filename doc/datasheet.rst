@@ -415,15 +415,18 @@ Corners and crossings
 
 The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
-runs each block's shortest bench once at six crossings of these ranges
-(``doc/crossings.rst``, commit 7b6515a, the circuit of this run, extracted
-OTA). Every row of the specification holds at every crossing. The closest are
-the SHA's output CM after the jump to 2.5 V (29.6 mV at ff, -40 C and VDDA
+runs each block's shortest bench and the converter's benches once at six
+crossings of these ranges (``doc/crossings.rst``, commit 5b3398d, the circuit
+of this run, extracted OTA). Every row of the specification holds at every
+crossing. The closest are the SHA's output CM after the jump to 2.5 V (28.0 mV
+at ff, -40 C and VDDA 3.6 V), the code error (1 LSB at ff, 105 C and VDDA
+3.0 V, and at an input CM of 2.5 V at ff, -40 C and at ss, -40 C with VDDA
 3.6 V), the CM feed-forward error (23.7 mV at ff, 105 C with high passives)
-and the OTA's DC gain at rest (69.3 dB at ss, -40 C, VDDA 3.6 V with high
-passives). The MDAC settles in 35.3 ns at worst and the enables keep 101 ns of
-setup. The full-scale gain, a stretch aim, reads 49.9 to 68.7 dB at five
-crossings. The model was not run at the crossings.
+and the MDAC's CM loop margin (53.8 deg at ff, -40 C). The MDAC settles in
+35.3 ns at worst, the first code comes 4.05 us after release, the reference
+selects keep 1.69 ns from the residue sampling edge, and the enables keep their
+setup. The OTA's full-scale gain, a row of the project's own, reads 49.9 to
+68.7 dB at five crossings. The model was not run at the crossings.
 
 Curves
 ------

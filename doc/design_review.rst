@@ -349,7 +349,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        but was not taken (see W2).
      - ``ota_gain`` in ``signoff/ota.toml``: 62.4 dB at ff with the landed
        core, in ``signoff/pending`` with its attempts. ``adc_dc`` in the CI
-       record.
+       run of commit 5b3398d: codes 509 and 2 at every corner and input CM
+       but ff at 2.5 V, where it reads 508 and 3 (1 LSB, the limit).
    * - W4
      - The crossings ran one short bench per block, never the converter's
        benches.
@@ -357,7 +358,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``make crossings`` also runs ``sha_cm_ends``, ``sha_loop``,
        ``mdac_loop``, ``mdac_settle``, ``latch_edge``, ``adc_dc`` and
        ``wake`` at the six crossings, nominal only.
-     - ``doc/crossings.rst``, with every miss listed in ``signoff/pending``.
+     - ``make crossings`` at commit 5b3398d (``doc/crossings.rst``): every
+       row met at the six crossings but ``ota_dc_gain_full_scale`` (49.9 to
+       68.7 dB at five of them, listed in ``signoff/pending``). At
+       ss_passive_low the CM loop margins are 58.4 degrees (SHA) and 55.6
+       degrees (MDAC) at worst.
    * - W5
      - A fresh-clone CI took 230 CPU-minutes, past a 2-core machine's 120
        minutes.
@@ -365,7 +370,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``sha_cm`` steps 125 mV within each point's window, the comparator
        sweep of the model bench 5 mV, the loop benches save only what they
        measure, and ``wake`` runs 12.9 us (``doc/simulation_cost.rst``).
-     - ``doc/simulation_cost.rst`` and the CPU time of the last CI run.
+     - The CI run of commit 5b3398d: 148.9 CPU-minutes and 23.9 minutes of
+       wall time on eight cores, the longest deck 2.6 CPU-minutes
+       (``doc/simulation_cost.rst``).
    * - W9
      - The stretch row ``sha_output_cm_tight`` was missed and not listed,
        the datasheet's hold-error row had a cell too many, and

@@ -150,10 +150,12 @@ shifter, clock generator and switch driver benches at tt, ss and ff and
 records their figures and failures in `doc/cell_checks.rst` (about 7
 CPU-minutes, three runs at a time). `make cm-dc` records the OTA's CM
 feed-forward error against input CM at ss, tt and ff in `doc/ota_cm_dc.rst`
-(seconds), and `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges (`signoff/crossings/`) and records
-them in `doc/crossings.rst`, failures too (about 40 CPU-minutes, six runs at a
-time). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
+(seconds), and `make crossings` runs each block's shortest bench and the
+converter's benches at the crossings of the specification's ranges
+(`signoff/crossings/`) and records them in `doc/crossings.rst`, failures too
+(about 175 CPU-minutes, six runs at a time). `make cm-mismatch` runs
+`sha_cm_ends` for 20 fixed-seed mismatch samples at tt and ff and records them
+in `doc/sha_cm_mismatch.rst` (about 48 CPU-minutes). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
 corner while you design; `signoff/ota.toml` holds the OTA core's own benches
 and rows, its layout checks and its layout fault. `make layout` builds
 `build/gds/ota.gds` and the extracted netlist `build/pex/ota.spice`, and
