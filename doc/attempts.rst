@@ -223,7 +223,7 @@ The landed core gives 6.84 to 31.41 mV over the 40 samples, 7 of them over
    specification's 30 mV.
 
 Attempt 8, with the full-scale gain changes, was not taken. In the converter
-(merged at commit e164fc0 with the comparators and decoder of this tree)
+(commit c463b72 merged with the comparators and decoder of this tree)
 ``sha_cm`` read 42.5 mV at ss and 31.6 mV at tt at the 2.0 V point, over the
 specification's 30 mV, which the landed core meets. ``make crossings`` on it
 read 63.6 mV in ``sha_cm_ends`` at ss_hot (6.2 mV before), 50.2 mV at
