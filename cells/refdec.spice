@@ -7,7 +7,7 @@
 * SHA still samples the residue. Each latch is transparent only while amp is low.
 xampbp amp_b amp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum; the AND stage's amp edge leads this one
 xampbn amp_b amp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpasshn hm amp_b h vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the comparator level within 0.3 ns at ss, 3 ns before amp rises
+xpasshn hm amp_b h vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the decision, which comparators give about 1 ns after CLK rises, while amp rises 5.5 ns after it at tt
 xpasshp hm amp h vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpasshn for the rising level
 xinvhp hm_b hm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, one gate and the keeper
 xinvhn hm_b hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate and the keeper
@@ -17,7 +17,7 @@ xkeephn2 hm amp keeph_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 
 xkeephn1 keeph_n hm_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, clocked off while the latch passes
 xbufhp hq hm_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives the decoder's few gates
 xbufhn hq hm_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the decoder's few gates
-xpassln lm amp_b l vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the comparator level within 0.3 ns at ss, 3 ns before amp rises
+xpassln lm amp_b l vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the decision, which comparators give about 1 ns after CLK rises, while amp rises 5.5 ns after it at tt
 xpasslp lm amp l vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpassln for the rising level
 xinvlp lm_b lm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, one gate and the keeper
 xinvln lm_b lm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate and the keeper
