@@ -370,9 +370,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``sha_cm`` steps 125 mV within each point's window, the comparator
        sweep of the model bench 5 mV, the loop benches save only what they
        measure, and ``wake`` runs 12.9 us (``doc/simulation_cost.rst``).
-     - The CI run of commit 5b3398d: 148.9 CPU-minutes and 23.9 minutes of
-       wall time on eight cores, the longest deck 2.6 CPU-minutes
-       (``doc/simulation_cost.rst``).
+     - The CI runs of commits 5b3398d and f5bd68f: 148.9 and 160.4
+       CPU-minutes, 24 minutes of wall time on eight cores, the longest deck
+       2.6 CPU-minutes (``doc/simulation_cost.rst``).
    * - W9
      - The stretch row ``sha_output_cm_tight`` was missed and not listed,
        the datasheet's hold-error row had a cell too many, and

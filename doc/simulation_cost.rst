@@ -701,4 +701,7 @@ of wall time, in parallel), the build and the tests take the rest.
      - under 0.1
 
 On a 2-core machine the same run would take about 75 minutes of simulation
-and a few of build and tests, inside CI's 120.
+and a few of build and tests, inside CI's 120. A second fresh-clone run, of
+commit f5bd68f (the same circuits and benches) alone on the machine, took
+160.4 CPU-minutes (9,528.2 s user and 98.6 s system) and 24.0 minutes of wall
+time, so the spread between runs is about 8%; about 80 minutes on two cores.
