@@ -133,25 +133,26 @@ cm-mismatch: rtl layout
 crossings: rtl layout
 	$(PYTHON) benches/cell_checks.py crossings
 
-# OTA core layout from the kit's PCells, and its picture in doc/plots
+# Drawn blocks from the kit's PCells, and the OTA's picture in doc/plots
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ota
 
 .PHONY: layout layout-png
 
-layout: build/gds/ota.gds build/pex/ota.spice
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/pex/%.spice)
 
-build/gds/ota.gds: layout/ota.tcl
+build/gds/%.gds: layout/%.tcl layout/devices.tcl
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
 # extracted netlist that the benches simulate, parallel fingers merged
-build/pex/ota.spice: build/gds/ota.gds layout/extract.tcl layout/merge_fingers.py
+build/pex/%.spice: build/gds/%.gds layout/extract.tcl layout/merge_fingers.py
 	mkdir -p build/pex
-	rm -f $@ build/pex/ota.fingers.spice
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/extract.log 2>&1 || (tail -20 build/pex/extract.log; exit 1)
-	$(PYTHON) layout/merge_fingers.py build/pex/ota.fingers.spice $@
+	rm -f $@ build/pex/$*.fingers.spice
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.extract.log 2>&1 || (tail -20 build/pex/$*.extract.log; exit 1)
+	$(PYTHON) layout/merge_fingers.py build/pex/$*.fingers.spice $@
 
 layout-png: build/gds/ota.gds
 	$(PYTHON) doc/plots/layout_png.py build/gds/ota.gds

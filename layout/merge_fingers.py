@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Extracted OTA netlist for simulation, with parallel fingers joined."""
+"""Extracted netlist of a drawn block for simulation, with parallel fingers joined."""
 
+import os
 import re
 import sys
 from collections import OrderedDict
@@ -83,10 +84,11 @@ def join(lines):
 
 
 def main(source, target):
+    name = os.path.basename(source).split(".")[0]
     with open(source) as handle:
-        lines = [line.replace(".subckt ota_flat ", ".subckt ota ", 1) for line in handle]
-    if not any(line.startswith(".subckt ota ") for line in lines):
-        sys.exit(f"{source}: no .subckt ota")
+        lines = [line.replace(f".subckt {name}_flat ", f".subckt {name} ", 1) for line in handle]
+    if not any(line.startswith(f".subckt {name} ") for line in lines):
+        sys.exit(f"{source}: no .subckt {name}")
     try:
         others, devices, fingers = join(lines)
     except ValueError as error:
@@ -98,7 +100,7 @@ def main(source, target):
         sys.exit(f"{source}: no .ends")
     body = others[:ends[-1]] + devices + others[ends[-1]:]
     with open(target, "w") as handle:
-        handle.write("* ota, extracted by Magic with parallel fingers joined (layout/extract.tcl,"
+        handle.write(f"* {name}, extracted by Magic with parallel fingers joined (layout/extract.tcl,"
                      " layout/merge_fingers.py)\n")
         handle.writelines(body)
     print(f"{target}: {fingers} fingers joined into {len(devices)} transistors")
