@@ -133,7 +133,7 @@ cm-mismatch: rtl layout
 crossings: rtl layout
 	$(PYTHON) benches/cell_checks.py crossings
 
-# Drawn blocks from the kit's PCells, and the OTA's picture in doc/plots
+# Drawn blocks from the kit's PCells, and their pictures in doc/plots
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota
@@ -154,8 +154,8 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl layout/merge_fingers.py
 	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.extract.log 2>&1 || (tail -20 build/pex/$*.extract.log; exit 1)
 	$(PYTHON) layout/merge_fingers.py build/pex/$*.fingers.spice $@
 
-layout-png: build/gds/ota.gds
-	$(PYTHON) doc/plots/layout_png.py build/gds/ota.gds
+layout-png: $(DRAWN:%=build/gds/%.gds)
+	for cell in $(DRAWN); do $(PYTHON) doc/plots/layout_png.py build/gds/$$cell.gds || exit 1; done
 
 # Sequencer through ORFS on sky130hd, printing its routing, slack and power figures
 .PHONY: flow

@@ -1,7 +1,7 @@
-"""Picture of the drawn OTA core.
+"""Picture of a drawn block.
 
-Run as ``python3 doc/plots/layout_png.py build/gds/ota.gds`` after
-``make layout``; it writes ota_layout.png beside itself.
+Run as ``python3 doc/plots/layout_png.py build/gds/NAME.gds`` after
+``make layout``; it writes NAME_layout.png beside itself.
 """
 import sys
 from pathlib import Path
@@ -27,7 +27,7 @@ LAYERS = [
 
 def main():
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")
-    out = HERE / "ota_layout.png"
+    out = HERE / f"{gds.stem}_layout.png"
     print(f"layout_png: reading {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
