@@ -4,9 +4,6 @@ sha loop gain, broken at the CMFB output, the OTA input and the OTA output
 .include levels/sha.spice
 .include levels/mdac.spice
 
-* KLU factors the matrix faster than the default solver
-.option klu
-
 * supplies and references through their source impedance
 vdda vdda 0 {vdd}
 vvcm vcm0 0 1.5

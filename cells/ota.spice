@@ -5,11 +5,11 @@
 * bias from the 10 uA input
 xmpb0 ib ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA unit, long for output resistance of every copy
 xmpb1 vbnc ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into the NMOS cascode bias
-xmnbc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=3 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ narrow diode; splits the 1.0 V output floor between sink and cascode at ff, sinks still saturated at ss
+xmnbc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ splits the 1.0 V output floor between sink and cascode at ff, sinks still saturated at ss
 xmpb2 vbnr ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into the NMOS reference diode
 xmnbr vbnr vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS reference for the PMOS cascode bias
 xmnbs vbpc vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the PMOS cascode bias
-xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.1 l=1.5 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ narrow diode, Vsg of cascode plus the sources' headroom; 1.1 um lifts the gain at ff, 105 C and VDDA 3.0 V above 69 dB, where 0.9 um gave 68.9 dB
+xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=3 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ diode at the cascodes' length; its Vsg splits the 1.0 V under VDDA 3.0 V between fold sources and cascodes at ff
 
 * PMOS input pair with its tail and the current switch
 xmpt ps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ 300 uA tail, shared by both pairs through the switch
@@ -27,16 +27,16 @@ xmn2 foldpp inn ns vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=8.7 as=11.6 pd=3
 xmpa1 foldpp ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ 150 uA fixed, the cascode branch current at every input CM
 xmpa2 foldpn ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ 150 uA fixed, the cascode branch current at every input CM
 xmnsc stg tsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=8.7 as=11.6 pd=30.58 ps=40.58 $ quarter copy of the NMOS tail current, to save power
-xmpsc stg vbpc stx vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1.5 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ holds the reference drain near the fold nodes' voltage
+xmpsc stg vbpc stx vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ same length and current density as the cascodes
 xmpsd stx stg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=2 ad=10.88 as=13.05 pd=38.08 ps=45.58 $ 7.5 um fingers; reference of the steered sources
 xmps1 foldpp stg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ twice the reference, half the switched current: what the NMOS pair draws here
 xmps2 foldpn stg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ twice the reference, half the switched current: what the NMOS pair draws here
 
 * cascodes and CMFB-controlled sinks
-xmpc1 outp vbpc foldpp vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1.5 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ cascode, longer for gain
-xmpc2 outn vbpc foldpn vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1.5 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ cascode, longer for gain
-xmnc1 outp vbnc foldnp vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=3 ad=34.8 as=37.7 pd=120.58 ps=130.58 $ long and wide, 0.5 V of Vds margin at ff with the PMOS pair's drain conductance on the fold node
-xmnc2 outn vbnc foldnn vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=3 ad=34.8 as=37.7 pd=120.58 ps=130.58 $ long and wide, 0.5 V of Vds margin at ff with the PMOS pair's drain conductance on the fold node
+xmpc1 outp vbpc foldpp vdda sky130_fd_pr__pfet_g5v0d10v5 w=600 l=3 ad=87 as=90 pd=300.58 ps=310.58 $ 3 um: impact ionisation at 1.5 and 2 um loads the low output at ff; 600 um keeps vdsat as at 300 by 1.5
+xmpc2 outn vbpc foldpn vdda sky130_fd_pr__pfet_g5v0d10v5 w=600 l=3 ad=87 as=90 pd=300.58 ps=310.58 $ 3 um: impact ionisation at 1.5 and 2 um loads the low output at ff; 600 um keeps vdsat as at 300 by 1.5
+xmnc1 outp vbnc foldnp vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=3 ad=69.6 as=72.5 pd=240.58 ps=250.58 $ wide for 0.25 V of Vds margin at ff with a 1.0 V output
+xmnc2 outn vbnc foldnn vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=3 ad=69.6 as=72.5 pd=240.58 ps=250.58 $ wide for 0.25 V of Vds margin at ff with a 1.0 V output
 xmnb1 foldnp cmi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2.5 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ 375 um2 for offset; 150 to 300 uA at tt, vdsat under 0.4 V at 540 uA and ff
 xmnb2 foldnn cmi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2.5 ad=20.3 as=23.2 pd=70.58 ps=80.58 $ 375 um2 for offset; 150 to 300 uA at tt, vdsat under 0.4 V at 540 uA and ff
 
@@ -75,13 +75,13 @@ xmrt2 crt2 vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.35 as=0.35 p
 * CMFB tail, steered by the detector: a fixed share, plus the low-CM
 * detector current, less the high-CM detector current, each through one mirror
 xmpfix vfc ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=39 l=2 ad=3.77 as=7.54 pd=13.58 ps=26.58 $ 13 um fingers; 39 uA, with the trim pair's 6 uA three quarters of I_T in each sink
-xmpfixc vtl vbpc vfc vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, same drain voltage as the sources it tracks
+xmpfixc vtl vbpc vfc vdda sky130_fd_pr__pfet_g5v0d10v5 w=60 l=3 ad=8.7 as=11.6 pd=30.58 ps=40.58 $ 10 um fingers at the cascodes' length, so vfc follows vbpc and the fixed source stays saturated at ss
 xmnfd vtl vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=6.96 as=10.44 pd=24.58 ps=36.58 $ 12 um fingers; tail reference diode
 xmtf1 cmt1 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
 xmtf2 cmt2 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
 xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; low-CM detector current diode
-xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ adds 0.375 times the low-CM detector current
-xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ adds 0.375 times the low-CM detector current
+xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.344 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
+xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.344 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
 xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM detector current diode, long against the copies' drain voltage
 xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node
 xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node

@@ -139,11 +139,9 @@ cascodes. Each attempt ran ``signoff sim signoff/crossings/ota.toml ota_gain
 ota_dc_gain_full_scale (at least 69 dB)
 ---------------------------------------
 
-The row gates at tt, ss and ff, and stands in ``signoff/pending``: the core
-that meets it (attempt 6) missed ``sha_output_cm`` and was not taken, so the
-landed core is still that of commit fe2655d. The worst case was the 1.0 V
-output at an OTA input CM of 0.5 V at ff, and at the crossing ff_hot_low the
-2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
+The row gates at tt, ss and ff and is met by attempt 7. The worst case was the
+1.0 V output at an OTA input CM of 0.5 V at ff, and at the crossing ff_hot_low
+the 2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
 ``benches/ota_gain.sp`` on the schematic, each a single DC run per point.
 
 0. Commit fe2655d, ``signoff sim signoff/ota.toml ota_gain`` on the extracted
@@ -172,6 +170,23 @@ output at an OTA input CM of 0.5 V at ff, and at the crossing ff_hot_low the
    ff_hot_low, 75.32 dB at ss_hot and 79.68 dB at ff_cold (the worst point of
    each). The row is met, at the crossings too.
 
+7. The cascodes of attempt 5 on the bias core in res_high_po, without the
+   detector resized in attempts 5 to 8 of ``cm_feedforward_error_mismatch``
+   below: PMOS cascodes of 600 by 3 um, NMOS cascodes of 480 by 3 um, the NMOS
+   cascode-bias diode at 2.1 by 3 um (1.4 and 1.8 um gave 64.1 and 69.2 dB at
+   ff, 2.4 um 68.7 dB), the low-CM copies at 8.25 um
+   (``doc/failures/low-cm-copy-ratio.rst``) and the fixed CMFB share's cascode
+   at the cascodes' length (``doc/failures/fixed-share-cascode.rst``).
+   ``signoff run signoff/ota.toml`` at commit COMMIT on the extracted core:
+   76.92 dB at tt, 78.65 dB at ss and 69.54 dB at ff (all at 0.5 V). In the
+   converter ``sha_cm`` reads 17.4, 7.9 and 14.1 mV at worst at tt, ss and
+   ff. The row is met, and this core was taken. The OTA grows from 74,825 to
+   105,190 um2.
+
+The bias core in N diffusion of attempts 3 and 5 held the ff current to 1.4
+times tt and gave 72.9 dB at ff, but the specification names res_high_po for
+the analog blocks' resistors, so it was dropped.
+
 Wider sinks (300 by 2.5 um) added about 1 dB at ff and were left out, because
 their gates load the CMFB's slowest node (``doc/failures/cmfb-sink-gate-pole.rst``).
 
@@ -183,8 +198,8 @@ ff, and stands in ``signoff/pending``. Each figure is from ``signoff sim
 signoff/ota.toml ota_cm_dc`` on the extracted core unless the schematic is
 named.
 
-The landed core gives 6.84 to 31.41 mV over the 40 samples, 7 of them over
-24 mV (CI run of commit 5b3398d).
+The core of commit fe2655d gave 6.84 to 31.41 mV over the 40 samples, 7 of
+them over 24 mV (CI run of commit 5b3398d). Attempt 9 is the core taken.
 
 0. Commit fe2655d at ff: 14.1 mV nominal, 6.9 to 31.4 mV over the samples
    (sigma 6.9 mV).
@@ -237,6 +252,15 @@ a9c1ff5). What is left is a detector whose mirrors are both matched and fast
 enough for the first hold after a CM jump, for example with more current in
 the replica.
 
+9. The core of attempt 7 of ``ota_dc_gain_full_scale`` above: the cascodes
+   alone, the low-CM copies at 8.25 um and the fixed share's cascode mended.
+   ``signoff run signoff/ota.toml`` at commit COMMIT: 7.1, 6.5 and 8.2 mV
+   nominal at tt, ss and ff; over the samples 6.6 to 28.1 mV, 1 of 20 over
+   24 mV at tt and 1 of 20 at ff (28.0 mV). The row stays in
+   ``signoff/pending``. With the bias core in N diffusion, which the
+   specification does not allow, every one of the 40 samples was within
+   20.0 mV.
+
 sha_output_cm_margin (at most 24 mV)
 ------------------------------------
 
@@ -254,5 +278,12 @@ specification's 30 mV, at every corner and at point. The landed core read
    input CM of 2.25 to 2.5 V, and with the last of them 42.5 mV at ss at the
    2.0 V point. Not taken.
 
-The margin left is small: the first hold after a jump of the input CM, where
-the detector's mirrors must follow the jump, sets the figure at tt and ff.
+3. The full-scale gain core of attempt 7 of ``ota_dc_gain_full_scale``, with
+   the low-CM copies at 8.25 um and the fixed share's cascode mended.
+   ``signoff sim signoff/adc.toml sha_cm`` at commit COMMIT: 17.43 mV at tt,
+   7.92 mV at ss and 14.09 mV at ff, at worst. The row is met with 6.5 mV to
+   spare. Before the cascode was mended, ss read 22.28 mV with the copies at
+   8.5 um and 26.19 mV at 8.25 um, on the N-diffusion bias core.
+
+The first hold after a jump of the input CM, where the detector's mirrors must
+follow the jump, sets the figure at tt and ff.

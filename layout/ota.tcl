@@ -14,9 +14,9 @@ source layout/devices.tcl
 # list the rows, bottom to top
 set rows [list \
     [list \
-        [mos n xmnc1 20 3 [pairs foldnp [repeat 6 vbnc outp]] vss] \
-        [mos n xmnc2 20 3 [pairs foldnn [repeat 6 vbnc outn]] vss] \
-        [mos n xmnbc 1.6 3 {vbnc {vbnc vss}} vss] \
+        [mos n xmnc1 20 3 [pairs foldnp [repeat 12 vbnc outp]] vss] \
+        [mos n xmnc2 20 3 [pairs foldnn [repeat 12 vbnc outn]] vss] \
+        [mos n xmnbc 2.1 3 {vbnc {vbnc vss}} vss] \
         [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss] \
         [cap xccp 17.17 outp vss] \
         [cap xccn 17.17 outn vss]] \
@@ -27,7 +27,7 @@ set rows [list \
         [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss] \
         [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
         [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
-        [mos n lowcopy 9 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
+        [mos n lowcopy 8.25 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
         [mos n ndetect 1 1 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
     [list \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
@@ -64,14 +64,14 @@ set rows [list \
             {*}[repeat 5 stg foldpp stg foldpn]]] vdda] \
         [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
         [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
-        [mos p xmpfixc 6 1 {vbpc {vtl vfc}} vdda] \
+        [mos p xmpfixc 10 3 [pairs vfc [repeat 3 vbpc vtl]] vdda] \
         [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
         [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
     [list \
-        [mos p xmpc1 15 1.5 [pairs foldpp [repeat 10 vbpc outp]] vdda] \
-        [mos p xmpc2 15 1.5 [pairs foldpn [repeat 10 vbpc outn]] vdda] \
-        [mos p xmpsc 15 1.5 [pairs stx [repeat 5 vbpc stg]] vdda] \
-        [mos p xmpbc 1.1 1.5 {vbpc {vbpc vdda}} vdda] \
+        [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
+        [mos p xmpc2 25 3 [pairs foldpn [repeat 12 vbpc outn]] vdda] \
+        [mos p xmpsc 25 3 [pairs stx [repeat 6 vbpc stg]] vdda] \
+        [mos p xmpbc 3.6 3 {vbpc {vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \

@@ -18,3 +18,8 @@ more at tt and ss; at rest the gain is 72.9 dB or more at every corner.
 The 63 dB case is the SHA's hold of an input whose CM is 2.5 V. A cascode bias
 that tracks the sink's overdrive, or gain boosting, would be needed for 69 dB
 there.
+
+The row was met later without either. PMOS cascodes of 600 by 3 um, which the
+kit's model gives no impact-ionisation current at the low output, NMOS
+cascodes of 480 by 3 um and a cascode-bias diode of 2.1 by 3 um give 69.5 dB
+at ff (attempt 7 of ``ota_dc_gain_full_scale`` in ``doc/attempts.rst``).

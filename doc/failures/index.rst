@@ -32,6 +32,9 @@ Each note records one failure met while designing adc9, its cause and its fix.
    comparator-kick
    trim-pair-margin
    ff-full-scale-gain
+   low-cm-copy-ratio
+   fixed-share-cascode
+   klu-loop-operating-point
    extraction-finger-merge
    sense-node-coupling
    summing-node-balance
