@@ -177,7 +177,7 @@ the 2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
    ff, 2.4 um 68.7 dB), the low-CM copies at 8.25 um
    (``doc/failures/low-cm-copy-ratio.rst``) and the fixed CMFB share's cascode
    at the cascodes' length (``doc/failures/fixed-share-cascode.rst``).
-   ``signoff run signoff/ota.toml`` at commit COMMIT on the extracted core:
+   ``signoff run signoff/ota.toml`` at commit 7370538 on the extracted core:
    76.92 dB at tt, 78.65 dB at ss and 69.54 dB at ff (all at 0.5 V). In the
    converter ``sha_cm`` reads 17.4, 7.9 and 14.1 mV at worst at tt, ss and
    ff. The row is met, and this core was taken. The OTA grows from 74,825 to
@@ -254,7 +254,7 @@ the replica.
 
 9. The core of attempt 7 of ``ota_dc_gain_full_scale`` above: the cascodes
    alone, the low-CM copies at 8.25 um and the fixed share's cascode mended.
-   ``signoff run signoff/ota.toml`` at commit COMMIT: 7.1, 6.5 and 8.2 mV
+   ``signoff run signoff/ota.toml`` at commit 7370538: 7.1, 6.5 and 8.2 mV
    nominal at tt, ss and ff; over the samples 6.6 to 28.1 mV, 1 of 20 over
    24 mV at tt and 1 of 20 at ff (28.0 mV). The row stays in
    ``signoff/pending``. With the bias core in N diffusion, which the
@@ -280,7 +280,7 @@ specification's 30 mV, at every corner and at point. The landed core read
 
 3. The full-scale gain core of attempt 7 of ``ota_dc_gain_full_scale``, with
    the low-CM copies at 8.25 um and the fixed share's cascode mended.
-   ``signoff sim signoff/adc.toml sha_cm`` at commit COMMIT: 17.43 mV at tt,
+   ``signoff sim signoff/adc.toml sha_cm`` at commit 7370538: 17.43 mV at tt,
    7.92 mV at ss and 14.09 mV at ff, at worst. The row is met with 6.5 mV to
    spare. Before the cascode was mended, ss read 22.28 mV with the copies at
    8.5 um and 26.19 mV at 8.25 um, on the N-diffusion bias core.
