@@ -136,7 +136,7 @@ crossings: rtl layout
 # Drawn blocks from the kit's PCells, and their pictures in doc/plots
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ota
+DRAWN := ota comp
 
 .PHONY: layout layout-png
 

@@ -65,12 +65,4 @@ xms4n q1b q1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmdp outd q1b vddd vddd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 fF with 0.4 V overdrive at ss and 1.62 V
 xmdn outd q1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF
 
-* wire loads
-cw_vbn vbn vss 5f
-cw_x x vss 5f
-cw_y y vss 5f
-cw_op op vss 5f
-cw_on on vss 5f
-cw_q1 q1 vss 5f
-cw_q1b q1b vss 5f
 .ends comp

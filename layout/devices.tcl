@@ -35,6 +35,13 @@ proc via34 {x y} {
     square m4 $x $y 0.5
 }
 
+# a metal3 to metal4 via no wider than a track
+proc via34_track {x y} {
+    square m3 $x $y 0.4
+    square via3 $x $y 0.32
+    square m4 $x $y 0.4
+}
+
 proc tap_via {x y} {
     square viali $x $y 0.17
     via12 $x $y
@@ -73,7 +80,12 @@ proc mos {type name w l fingers body} {
 }
 
 proc res {name l tops bottoms} {
-    return [list res $name $l $tops $bottoms vss]
+    return [resistor $name 0.35 $l $tops $bottoms]
+}
+
+# res_high_po pieces side by side, of any kit width
+proc resistor {name w l tops bottoms} {
+    return [list resistor $name $w $l $tops $bottoms vss]
 }
 
 proc cap {name side top bottom} {
@@ -88,13 +100,15 @@ proc extent {group} {
             set xend [expr {[llength $gates] * ($l + 0.29) / 2.0}]
             return [list [expr {$xend + 1.2}] [expr {$w / 2.0 + 1.35}]]
         }
-        res {
-            lassign $group kind name l tops
-            return [list [expr {[llength $tops] * 0.415 + 0.6}] [expr {$l / 2.0 + 3.0}]]
-        }
         cap {
             lassign $group kind name side
             return [list [expr {$side / 2.0 + 1.2}] [expr {$side / 2.0 + 2.2}]]
+        }
+        resistor {
+            lassign $group kind name w l tops
+            set pitch [expr {$w + 0.48}]
+            set ring_x [expr {([llength $tops] - 1) * $pitch / 2.0 + $w / 2.0 + 0.565}]
+            return [list [expr {$ring_x + 0.275}] [expr {$l / 2.0 + 3.0}]]
         }
     }
 }
@@ -106,13 +120,13 @@ proc sides {group} {
             lassign $group kind type name w l gates columns body
             return [list [list {*}$columns $body] $gates]
         }
-        res {
-            lassign $group kind name l tops bottoms body
-            return [list [list {*}$tops $body] $bottoms]
-        }
         cap {
             lassign $group kind name side top bottom
             return [list [list $top] [list $bottom]]
+        }
+        resistor {
+            lassign $group kind name w l tops bottoms body
+            return [list [list {*}$tops $body] $bottoms]
         }
     }
 }
@@ -171,30 +185,6 @@ proc place {group x y} {
             tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
             lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
         }
-        res {
-            lassign $group kind name l tops bottoms body
-            set nx [llength $tops]
-            set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-            dict set p l $l
-            dict set p nx $nx
-            set ring_x [expr {$nx * 0.415 + 0.325}]
-            set ring_y [expr {$l / 2.0 + 2.645}]
-            box values [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]] \
-                [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]]
-            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
-
-            # take each end to metal2
-            set end_x [expr {$x - ($nx - 1) * 0.415}]
-            foreach top $tops bottom $bottoms {
-                via12 $end_x [expr {$y + $l / 2.0 + 1.0}]
-                via12 $end_x [expr {$y - $l / 2.0 - 1.0}]
-                lappend links [list up $top $end_x [expr {$y + $l / 2.0 + 1.0}]]
-                lappend links [list down $bottom $end_x [expr {$y - $l / 2.0 - 1.0}]]
-                set end_x [expr {$end_x + 0.83}]
-            }
-            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
-            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
-        }
         cap {
             lassign $group kind name side top bottom
             set h [expr {$side / 2.0}]
@@ -218,6 +208,289 @@ proc place {group x y} {
             via23 $tab_x [expr {$y - $h - 0.8}]
             lappend links [list down $bottom $tab_x [expr {$y - $h - 0.8}]]
         }
+        resistor {
+            lassign $group kind name w l tops bottoms body
+            set nx [llength $tops]
+            set cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+            set p [sky130::${cell}_defaults]
+            dict set p l $l
+            dict set p nx $nx
+            set pitch [expr {$w + 0.48}]
+            set ring_x [expr {($nx - 1) * $pitch / 2.0 + $w / 2.0 + 0.565}]
+            set ring_y [expr {$l / 2.0 + 2.645}]
+            box values [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]] \
+                [grid [expr {$x - $ring_x}]] [grid [expr {$y - $ring_y}]]
+            magic::gencell sky130::$cell $name {*}$p
+
+            # take each end to metal2
+            set end_x [expr {$x - ($nx - 1) * $pitch / 2.0}]
+            foreach top $tops bottom $bottoms {
+                via12 $end_x [expr {$y + $l / 2.0 + 1.0}]
+                via12 $end_x [expr {$y - $l / 2.0 - 1.0}]
+                lappend links [list up $top $end_x [expr {$y + $l / 2.0 + 1.0}]]
+                lappend links [list down $bottom $end_x [expr {$y - $l / 2.0 - 1.0}]]
+                set end_x [expr {$end_x + $pitch}]
+            }
+            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
+            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
+        }
     }
     return $links
+}
+
+# Place rows of groups centred on x = 0, bottom row first, and wire them.
+# Each channel between rows has a lower band of metal3 tracks for the links
+# from the row below and an upper band for the links from the row above, one
+# track per net and band, so stubs from the two rows never meet. A net with
+# more than one track joins them through a metal4 riser over the rows, and
+# the wide nets (the supplies) through metal2 risers at both edges.
+#
+# Twins are pairs of nets that must carry the same wire. Their tracks sit
+# next to each other and span the same length, and each stub runs on to the
+# farther of the two tracks, so that both cross the same tracks. Quiet nets
+# and apart twins keep a free pitch on either side, and apart twins one more
+# between them. Returns the cell's left, bottom, right and top edges.
+proc draw_rows {block rows settings} {
+    set gap 2.5
+    set pitch 0.7
+    foreach name {wide quiet apart ports probes} {
+        set $name [dict get $settings $name]
+    }
+    set partner [dict create]
+    foreach {first second} [dict get $settings twins] {
+        dict set partner $first $second
+        dict set partner $second $first
+    }
+
+    # collect each row's groups, centres and links
+    set placed {}
+    set halves {}
+    set bands [dict create]
+    set edge 0
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lindex $rows $r]
+        set span [expr {-$gap}]
+        foreach group $row {
+            set span [expr {$span + 2 * [lindex [extent $group] 0] + $gap}]
+        }
+        set x [expr {-$span / 2.0}]
+        set edge [expr {max($edge, $span / 2.0)}]
+        set half 0
+        set groups {}
+        foreach group $row {
+            lassign [extent $group] hx hy
+            lappend groups [list $group [expr {$x + $hx}]]
+            set x [expr {$x + 2 * $hx + $gap}]
+            set half [expr {max($half, $hy)}]
+            lassign [sides $group] above below
+            foreach net $above { band_add bands [expr {$r + 1}] up $net }
+            foreach net $below { band_add bands $r down $net }
+        }
+        lappend placed $groups
+        lappend halves $half
+    }
+
+    # stack the bands' tracks and the rows
+    set track_y [dict create]
+    set row_y {}
+    set y 0
+    for {set c 0} {$c <= $count} {incr c} {
+        set ty [expr {$y + 0.6}]
+        foreach side {up down} {
+            set nets [expr {[dict exists $bands "$c $side"] ? [dict get $bands "$c $side"] : {}}]
+            set done {}
+            foreach net $nets {
+                if {$net in $done} continue
+                set pair [list $net]
+                if {[dict exists $partner $net] && [dict get $partner $net] in $nets} {
+                    lappend pair [dict get $partner $net]
+                }
+                set room [expr {[llength [lmap n $pair {expr {$n in $quiet || $n in $apart ? 1 : [continue]}}]] > 0}]
+                set ty [expr {$ty + $room * $pitch}]
+                foreach member $pair {
+                    if {$member ne $net && ($net in $apart || $member in $apart)} {
+                        set ty [expr {$ty + $pitch}]
+                    }
+                    set slot [expr {($member in $wide ? 2 : 1) * $pitch}]
+                    dict set track_y "$c $side $member" [expr {$ty + ($slot - $pitch) / 2.0}]
+                    set ty [expr {$ty + $slot}]
+                    lappend done $member
+                }
+                set ty [expr {$ty + $room * $pitch}]
+            }
+        }
+        set y [expr {$ty + 0.3}]
+        if {$c < $count} {
+            set half [lindex $halves $c]
+            lappend row_y [expr {$y + 0.8 + $half}]
+            set y [expr {$y + 1.6 + 2 * $half}]
+        }
+    }
+    set top $y
+
+    # draw the groups and their stubs
+    set track_x [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        set cy [lindex $row_y $r]
+        puts "$block: row [expr {$r + 1}] of $count, [llength [lindex $placed $r]] groups"
+        foreach item [lindex $placed $r] {
+            lassign $item group cx
+            foreach link [place $group $cx $cy] {
+                lassign $link side net link_x link_y
+                set key [expr {$side eq "up" ? "[expr {$r + 1}] up $net" : "$r down $net"}]
+                set ty [dict get $track_y $key]
+                set reach $ty
+                if {[dict exists $partner $net]} {
+                    set twin_key [lreplace $key 2 2 [dict get $partner $net]]
+                    if {[dict exists $track_y $twin_key]} {
+                        set twin_y [dict get $track_y $twin_key]
+                        set reach [expr {$side eq "up" ? max($ty, $twin_y) : min($ty, $twin_y)}]
+                    }
+                }
+                if {$side eq "up"} {
+                    rect m2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] [expr {$reach + 0.2}]
+                } else {
+                    rect m2 [expr {$link_x - 0.16}] [expr {$reach - 0.2}] [expr {$link_x + 0.16}] $link_y
+                }
+                via23 $link_x $ty
+                dict lappend track_x $key $link_x
+            }
+        }
+    }
+
+    # Give every net with two or more tracks a metal4 riser midway between its
+    # outermost links, moved sideways until it clears the others, by two pitches
+    # for a quiet net. Twins move by the same step in opposite directions, so
+    # that their risers stay mirror images when their links are. VDDA and VSS
+    # get wide metal2 risers at both edges.
+    set tracks_of [dict create]
+    dict for {key ty} $track_y {
+        dict lappend tracks_of [lindex $key 2] $key
+    }
+    set spans [dict create]
+    dict for {net keys} $tracks_of {
+        if {$net in $wide || [llength $keys] < 2} continue
+        set xs {}
+        set ys {}
+        foreach key $keys {
+            lappend xs {*}[dict get $track_x $key]
+            lappend ys [dict get $track_y $key]
+        }
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        dict set spans $net [list $centre [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set risers [dict create]
+    set taken {}
+    dict for {net span} $spans {
+        if {[dict exists $risers $net]} continue
+        set group [list $net]
+        if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} {
+            lappend group [dict get $partner $net]
+        }
+        for {set k 0} {$k < 400} {incr k} {
+            set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+            set spots {}
+            foreach member $group sign [lrange {1 -1} 0 [llength $group]-1] {
+                lassign [dict get $spans $member] centre low high
+                lappend spots [list [expr {$centre + $sign * $step}] $low $high [expr {$member in $quiet}]]
+            }
+            if {[riser_clear $spots $taken]} break
+        }
+        foreach member $group spot $spots {
+            lappend taken $spot
+            dict set risers $member [list [lindex $spot 0]]
+        }
+    }
+    set edge_left [expr {-$edge - 1.5}]
+    set edge_right [expr {$edge + 1.5}]
+    foreach net $wide {
+        dict set risers $net [list [expr {$edge_left - 0.8}] [expr {$edge_right + 0.8}]]
+        set edge_left [expr {$edge_left - 1.9}]
+        set edge_right [expr {$edge_right + 1.9}]
+    }
+
+    # draw the tracks out to their risers, a twin's as long as its partner's
+    set reach [dict create]
+    dict for {key xs} $track_x {
+        set net [lindex $key 2]
+        set xs [list {*}$xs {*}[expr {[dict exists $risers $net] ? [dict get $risers $net] : {}}]]
+        dict set reach $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends [dict create]
+    dict for {key span} $reach {
+        lassign $span lo hi
+        set net [lindex $key 2]
+        if {[dict exists $partner $net]} {
+            set twin_key [lreplace $key 2 2 [dict get $partner $net]]
+            if {[dict exists $reach $twin_key]} {
+                lassign [dict get $reach $twin_key] twin_lo twin_hi
+                set lo [expr {min($lo, $twin_lo)}]
+                set hi [expr {max($hi, $twin_hi)}]
+            }
+        }
+        set hi [expr {max($hi, $lo + 0.6)}]
+        set ty [dict get $track_y $key]
+        set half [expr {$net in $wide ? 0.55 : 0.2}]
+        rect m3 [expr {$lo - 0.2}] [expr {$ty - $half}] [expr {$hi + 0.2}] [expr {$ty + $half}]
+        if {[dict exists $risers $net]} {
+            foreach x [dict get $risers $net] {
+                if {$net in $wide} { via23 $x $ty } else { via34_track $x $ty }
+            }
+            dict lappend ends $net $ty
+        }
+    }
+    dict for {net xs} $risers {
+        set ys [dict get $ends $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach x $xs {
+            if {$net in $wide} {
+                rect m2 [expr {$x - 0.8}] $low [expr {$x + 0.8}] $high
+            } else {
+                rect m4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+            }
+        }
+    }
+    puts "$block: [dict size $track_y] tracks, [dict size $risers] nets with risers"
+
+    # label each port and probed net on its lowest track
+    set index 0
+    foreach net [list {*}$ports {*}$probes] {
+        set key [lindex [lsort -dictionary [dict get $tracks_of $net]] 0]
+        set ty [dict get $track_y $key]
+        set x [lindex [dict get $reach $key] 0]
+        box values [grid [expr {$x - 0.2}]] [grid [expr {$ty - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$ty + 0.2}]]
+        label $net c m3
+        if {$net in $ports} {
+            port make [incr index]
+        }
+    }
+    return [list $edge_left 0 $edge_right $top]
+}
+
+# add a net to a channel band once
+proc band_add {name channel side net} {
+    upvar 1 $name bands
+    set key "$channel $side"
+    if {![dict exists $bands $key] || $net ni [dict get $bands $key]} {
+        dict lappend bands $key $net
+    }
+}
+
+# check riser spots {x low high quiet} against those taken and each other
+proc riser_clear {spots taken} {
+    set checked $taken
+    foreach spot $spots {
+        lassign $spot x low high quiet
+        foreach other $checked {
+            lassign $other other_x other_low other_high other_quiet
+            set room [expr {$quiet || $other_quiet ? 1.6 : 0.8}]
+            if {abs($x - $other_x) < $room && $low < $other_high + 0.8 && $high > $other_low - 0.8} {
+                return 0
+            }
+        }
+        lappend checked $spot
+    }
+    return 1
 }
