@@ -1,4 +1,6 @@
 * Comparator decisions around both thresholds
+.include cells/bias.spice
+.include cells/ladder.spice
 
 * power each comparator from its own VDDA source
 vvdda vdda 0 pwl(0 0 100n {vdd})

@@ -73,10 +73,12 @@ proc pairs {source units {dummies 0}} {
     return [list $gates $columns]
 }
 
-# describe device groups
-proc mos {type name w l fingers body} {
+# Describe device groups. A group's ring is tied at its top left corner,
+# or at the right or both corners, for groups drawn as mirror images.
+proc mos {type name w l fingers body {tie left}} {
     lassign $fingers gates columns
-    return [list mos $type $name $w $l $gates $columns $body]
+    set group [list mos $type $name $w $l $gates $columns $body]
+    return [expr {$tie eq "left" ? $group : [list {*}$group $tie]}]
 }
 
 proc res {name l tops bottoms} {
@@ -84,8 +86,9 @@ proc res {name l tops bottoms} {
 }
 
 # res_high_po pieces side by side, of any kit width
-proc resistor {name w l tops bottoms} {
-    return [list resistor $name $w $l $tops $bottoms vss]
+proc resistor {name w l tops bottoms {tie left}} {
+    set group [list resistor $name $w $l $tops $bottoms vss]
+    return [expr {$tie eq "left" ? $group : [list {*}$group $tie]}]
 }
 
 proc cap {name side top bottom} {
@@ -131,6 +134,11 @@ proc sides {group} {
     }
 }
 
+# corners of a ring's ties, -1 on the left and 1 on the right
+proc ring_ties {tie} {
+    return [dict get {left -1 {} -1 right 1 both {-1 1}} $tie]
+}
+
 # Draw one group centred at x, y and return its connections as
 # {up|down net x y}, each already carried to metal2. The contact, pad and
 # ring offsets were read from the kit generator's output and hold for every
@@ -139,7 +147,7 @@ proc place {group x y} {
     set links {}
     switch [lindex $group 0] {
         mos {
-            lassign $group kind type name w l gates columns body
+            lassign $group kind type name w l gates columns body tie
             set cell sky130_fd_pr__${type}fet_g5v0d10v5
             set nf [llength $gates]
             set pitch [expr {$l + 0.29}]
@@ -181,9 +189,11 @@ proc place {group x y} {
                 set gate_x [expr {$gate_x + $pitch}]
             }
 
-            # tie the ring at its top left corner
-            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
-            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
+            # tie the ring at its top left corner, or where the group asks
+            foreach corner [ring_ties $tie] {
+                tap_via [expr {$x + $corner * $ring_x}] [expr {$y + $ring_y}]
+                lappend links [list up $body [expr {$x + $corner * $ring_x}] [expr {$y + $ring_y}]]
+            }
         }
         cap {
             lassign $group kind name side top bottom
@@ -209,7 +219,7 @@ proc place {group x y} {
             lappend links [list down $bottom $tab_x [expr {$y - $h - 0.8}]]
         }
         resistor {
-            lassign $group kind name w l tops bottoms body
+            lassign $group kind name w l tops bottoms body tie
             set nx [llength $tops]
             set cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
             set p [sky130::${cell}_defaults]
@@ -231,8 +241,10 @@ proc place {group x y} {
                 lappend links [list down $bottom $end_x [expr {$y - $l / 2.0 - 1.0}]]
                 set end_x [expr {$end_x + $pitch}]
             }
-            tap_via [expr {$x - $ring_x}] [expr {$y + $ring_y}]
-            lappend links [list up $body [expr {$x - $ring_x}] [expr {$y + $ring_y}]]
+            foreach corner [ring_ties $tie] {
+                tap_via [expr {$x + $corner * $ring_x}] [expr {$y + $ring_y}]
+                lappend links [list up $body [expr {$x + $corner * $ring_x}] [expr {$y + $ring_y}]]
+            }
         }
     }
     return $links
@@ -245,19 +257,23 @@ proc place {group x y} {
 # more than one track joins them through a metal4 riser over the rows, and
 # the wide nets (the supplies) through metal2 risers at both edges.
 #
-# Twins are pairs of nets that must carry the same wire. Their tracks sit
-# next to each other and span the same length, and each stub runs on to the
-# farther of the two tracks, so that both cross the same tracks. Quiet nets
-# and apart twins keep a free pitch on either side, and apart twins one more
-# between them. Returns the cell's left, bottom, right and top edges.
+# Twins are pairs of nets that must carry the same wire. Each band lists its
+# tracks from its row outwards: quiet nets first, so that their stubs cross
+# no other track, then the other nets, then the twins nested one pair inside
+# the next, so that every twin has its partner's neighbours. The first pair
+# of the list sits innermost, side by side. Twins' tracks span the same
+# length, and each of their stubs runs on to the farther of the two tracks.
+# Quiet nets keep two free pitches on either side, apart twins one. Returns
+# the cell's left, bottom, right and top edges.
 proc draw_rows {block rows settings} {
     set gap 2.5
     set pitch 0.7
     foreach name {wide quiet apart ports probes} {
         set $name [dict get $settings $name]
     }
+    set twins [dict get $settings twins]
     set partner [dict create]
-    foreach {first second} [dict get $settings twins] {
+    foreach {first second} $twins {
         dict set partner $first $second
         dict set partner $second $first
     }
@@ -299,25 +315,46 @@ proc draw_rows {block rows settings} {
         set ty [expr {$y + 0.6}]
         foreach side {up down} {
             set nets [expr {[dict exists $bands "$c $side"] ? [dict get $bands "$c $side"] : {}}]
-            set done {}
+            set pairs {}
+            foreach {first second} $twins {
+                if {$first in $nets && $second in $nets} {
+                    lappend pairs [list $first $second]
+                }
+            }
+            set paired [concat {*}$pairs]
+            set quiet_singles {}
+            set singles {}
             foreach net $nets {
-                if {$net in $done} continue
-                set pair [list $net]
-                if {[dict exists $partner $net] && [dict get $partner $net] in $nets} {
-                    lappend pair [dict get $partner $net]
-                }
-                set room [expr {[llength [lmap n $pair {expr {$n in $quiet || $n in $apart ? 1 : [continue]}}]] > 0}]
-                set ty [expr {$ty + $room * $pitch}]
-                foreach member $pair {
-                    if {$member ne $net && ($net in $apart || $member in $apart)} {
-                        set ty [expr {$ty + $pitch}]
-                    }
-                    set slot [expr {($member in $wide ? 2 : 1) * $pitch}]
-                    dict set track_y "$c $side $member" [expr {$ty + ($slot - $pitch) / 2.0}]
-                    set ty [expr {$ty + $slot}]
-                    lappend done $member
-                }
-                set ty [expr {$ty + $room * $pitch}]
+                if {$net in $paired} continue
+                if {$net in $quiet} { lappend quiet_singles $net } else { lappend singles $net }
+            }
+
+            # list slots from the row outwards: {net room_before room_after}
+            set slots {}
+            foreach net [list {*}$quiet_singles {*}$singles] {
+                set room [expr {$net in $quiet ? 2 : 0}]
+                lappend slots [list $net $room $room]
+            }
+            set nest {}
+            foreach pair [lreverse $pairs] {
+                lappend nest [lindex $pair 0]
+            }
+            foreach pair $pairs {
+                lappend nest [lindex $pair 1]
+            }
+            foreach net $nest {
+                set room [expr {$net in $quiet ? 2 : ($net in $apart ? 1 : 0)}]
+                lappend slots [list $net $room $room]
+            }
+            if {$side eq "down"} {
+                set slots [lreverse [lmap slot $slots {lassign $slot net before after; list $net $after $before}]]
+            }
+            foreach slot $slots {
+                lassign $slot net before after
+                set width [expr {($net in $wide ? 2 : 1) * $pitch}]
+                set ty [expr {$ty + $before * $pitch}]
+                dict set track_y "$c $side $net" [expr {$ty + ($width - $pitch) / 2.0}]
+                set ty [expr {$ty + $width + $after * $pitch}]
             }
         }
         set y [expr {$ty + 0.3}]
@@ -382,18 +419,27 @@ proc draw_rows {block rows settings} {
     }
     set risers [dict create]
     set taken {}
-    dict for {net span} $spans {
+    set singles [lmap net [dict keys $spans] {expr {[dict exists $partner $net] ? [continue] : $net}}]
+    set order [lmap net $singles {expr {$net in $quiet ? $net : [continue]}}]
+    lappend order {*}[lmap net [dict keys $partner] {expr {[dict exists $spans $net] ? $net : [continue]}}]
+    lappend order {*}[lsort $singles]
+    foreach net $order {
         if {[dict exists $risers $net]} continue
         set group [list $net]
+        lassign [dict get $spans $net] centre
+        set offset $centre
         if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} {
             lappend group [dict get $partner $net]
+            set other [lindex [dict get $spans [dict get $partner $net]] 0]
+            set offset [expr {-max(0.4, (abs($centre) + abs($other)) / 2.0) * ($centre <= $other ? 1 : -1)}]
         }
         for {set k 0} {$k < 400} {incr k} {
-            set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+            set step [expr {[llength $group] == 2 ? $k * 0.8 : ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
             set spots {}
             foreach member $group sign [lrange {1 -1} 0 [llength $group]-1] {
                 lassign [dict get $spans $member] centre low high
-                lappend spots [list [expr {$centre + $sign * $step}] $low $high [expr {$member in $quiet}]]
+                set x [expr {[llength $group] == 2 ? $sign * ($offset - $step * ($offset < 0 ? 1 : -1)) : $offset + $step}]
+                lappend spots [list $x $low $high [expr {$member in $quiet}]]
             }
             if {[riser_clear $spots $taken]} break
         }
