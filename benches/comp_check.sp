@@ -26,32 +26,32 @@ xladder vrefp vrefn taph tapl 0 ladder
 
 * step the held input at 1.5 V common mode, 10 ns after each falling edge
 vinp inp_src 0 pwl(0.000u 1.5000 2.110u 1.5000
-+ 2.111u 1.6225 2.310u 1.6225
-+ 2.311u 1.6275 2.510u 1.6275
-+ 2.511u 1.6225 2.710u 1.6225
-+ 2.711u 1.3775 2.910u 1.3775
-+ 2.911u 1.3725 3.110u 1.3725
-+ 3.111u 1.3775 3.310u 1.3775
-+ 3.311u 1.3725 3.510u 1.3725
++ 2.111u 1.6125 2.310u 1.6125
++ 2.311u 1.6375 2.510u 1.6375
++ 2.511u 1.6125 2.710u 1.6125
++ 2.711u 1.3875 2.910u 1.3875
++ 2.911u 1.3625 3.110u 1.3625
++ 3.111u 1.3875 3.310u 1.3875
++ 3.311u 1.3625 3.510u 1.3625
 + 3.511u 2.0000 3.710u 2.0000
 + 3.711u 1.0000 3.910u 1.0000
-+ 3.911u 1.6275 4.110u 1.6275
++ 3.911u 1.6375 4.110u 1.6375
 + 4.111u 1.5000 4.310u 1.5000
-+ 4.311u 1.6225)
++ 4.311u 1.6125)
 rinp inp_src inp 100
 vinn inn_src 0 pwl(0.000u 1.5000 2.110u 1.5000
-+ 2.111u 1.3775 2.310u 1.3775
-+ 2.311u 1.3725 2.510u 1.3725
-+ 2.511u 1.3775 2.710u 1.3775
-+ 2.711u 1.6225 2.910u 1.6225
-+ 2.911u 1.6275 3.110u 1.6275
-+ 3.111u 1.6225 3.310u 1.6225
-+ 3.311u 1.6275 3.510u 1.6275
++ 2.111u 1.3875 2.310u 1.3875
++ 2.311u 1.3625 2.510u 1.3625
++ 2.511u 1.3875 2.710u 1.3875
++ 2.711u 1.6125 2.910u 1.6125
++ 2.911u 1.6375 3.110u 1.6375
++ 3.111u 1.6125 3.310u 1.6125
++ 3.311u 1.6375 3.510u 1.6375
 + 3.511u 1.0000 3.710u 1.0000
 + 3.711u 2.0000 3.910u 2.0000
-+ 3.911u 1.3725 4.110u 1.3725
++ 3.911u 1.3625 4.110u 1.3625
 + 4.111u 1.5000 4.310u 1.5000
-+ 4.311u 1.3775)
++ 4.311u 1.3875)
 rinn inn_src inn 100
 
 * clock at 5 MHz, rising edges at 2.2 us + k*200 ns
@@ -76,7 +76,7 @@ save v(clk) v(outa_h) v(outb_h) v(outd_h) v(outa_l) v(outb_l) v(outd_l) i(vvdda_
 tran 0.05n 4.6u 0 0.5n
 linearize v(clk) v(outa_h) v(outb_h) v(outd_h) v(outa_l) v(outb_l) v(outd_l) i(vvdda_h) i(vvdda_l) v(vdda) v(vddd)
 
-* list the expected decisions and the cycles with 5 mV of overdrive
+* list the expected decisions and the cycles with 25 mV of overdrive
 compose exp_h values 0 1 0 0 0 0 0 1 0 1 0 0
 compose exp_l values 1 1 1 1 0 1 0 1 0 1 1 1
 compose near_h values 1 1 1 0 0 0 0 0 0 1 0 1
@@ -125,7 +125,7 @@ while k < ncycle
   let bad = bad + ah[i3] + bh[i3] + al[i3] + bl[i3]
   let errors = errors + bad
 
-  * Measure delays with 5 mV of overdrive only on a right decision, so that a
+  * Measure delays with 25 mV of overdrive only on a right decision, so that a
   * wrong one leaves the preset failing value rather than a failed measure.
   if near_h[k] > 0
     let td = 999

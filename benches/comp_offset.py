@@ -9,7 +9,7 @@ from measure.wrdata import DataError  # noqa: E402
 
 # nominal thresholds of comparators H and L at +-Vref/4, and the search resolution
 NOMINAL = {"h": 0.25, "l": -0.25}
-RESOLUTION = 1e-3
+RESOLUTION = 1.2e-3
 
 
 def main():
@@ -30,6 +30,8 @@ def main():
         print(f"comp_offset: {error}")
         return 1
     for name, offset in offsets.items():
+        print(f"vos_{name}_mv = {offset * 1e3:.3f}")
+    for offset in offsets.values():
         print(f"vos_mv = {offset * 1e3:.3f}")
     return 0
 

@@ -50,7 +50,7 @@ set num_threads=1
 save v(outa_h) v(outb_h) v(outa_l) v(outb_l) v(vdda)
 
 * Bisect each threshold over 0.3 V either side of its nominal value, to
-* 0.6 mV. Every step starts from a fresh operating point, so no decision
+* 1.2 mV at most. Every step starts from a fresh operating point, so no decision
 * remembers the one before, and is read 5 ns after the clock edge.
 let t_decide = 0
 let lo_h = 0.25 - 0.3

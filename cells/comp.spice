@@ -30,8 +30,8 @@ xrl6 y2 y vss sky130_fd_pr__res_high_po w=0.69 l=126.3 $ load unit
 
 * latch, on falls when x is below y
 xml0 t clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, sized with xml1 for 0.7 ns at ss
-xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um2, under half the clock edge that reaches the preamp nodes at 8 um2; the preamp gain of about two divides its offset at the input
-xml2 q y t vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xml1
+xml1 p x t vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, to discharge the drawn op, on, p and q within the 2 ns at ff; 1.5 um2 keeps the clock edge on the preamp nodes small, and the preamp gain of about two divides its offset at the input
+xml2 q y t vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xml1
 xml3 op on p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, 20 fF loads
 xml4 on op q vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml3
 xml5 op on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration, twice xml3 for the weaker pmos

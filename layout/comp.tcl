@@ -36,7 +36,7 @@ set rows [list \
         [mos n xmo2n 2 0.5 {op {outa_b vss}} vss] \
         [mos n xml3 2 0.5 {on {p op}} vss] \
         [mos n clock1 4 0.5 {clk {vss t}} vss] \
-        [mos n latch 3 1 {{x y} {p t q}} vss both] \
+        [mos n latch 3 0.5 {{x y} {p t q}} vss both] \
         [mos n clock2 4 0.5 {clk {t vss}} vss right] \
         [mos n xml4 2 0.5 {op {on q}} vss right] \
         [mos n xmo1n 2 0.5 {on {vss outa}} vss right] \

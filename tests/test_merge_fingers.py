@@ -79,3 +79,38 @@ def test_a_garbled_device_or_a_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# Comparator pieces: resistors in series, NMOS and PMOS fingers on the same nets
+COMPARATOR = """\
+.subckt comp_flat x op on vdda vss
+X0 x a_1# vss sky130_fd_pr__res_high_po_0p69 l=63.15
+X1 a_1# vdda vss sky130_fd_pr__res_high_po_0p69 l=63.15
+X2 op on vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X3 op on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 as=0.58 ps=4.29 w=4 l=0.5
+X4 vdda on op vdda sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=0.5
+C0 x vss 2.1f
+.ends
+"""
+
+
+def test_comparator_resistors_pass_and_each_device_type_joins_apart(tmp_path):
+    source = tmp_path / "comp.fingers.spice"
+    target = tmp_path / "comp.spice"
+    source.write_text(COMPARATOR)
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    text = target.read_text()
+    assert ".subckt comp x op on vdda vss" in text
+    assert "X0 x a_1# vss sky130_fd_pr__res_high_po_0p69 l=63.15" in text
+    assert "X1 a_1# vdda vss sky130_fd_pr__res_high_po_0p69 l=63.15" in text
+    devices = [line for line in text.splitlines() if line.startswith("XM")]
+    assert len(devices) == 2
+    nmos = values(next(line for line in devices if "nfet" in line))
+    pmos = values(next(line for line in devices if "pfet" in line))
+    assert "m" not in nmos and nmos["w"] == 2
+    assert pmos["m"] == 2 and pmos["w"] == 4
+    # op side 1.16 + 1.16, vdda side 0.58 + 0.58, over two fingers
+    assert pmos["ad"] == pytest.approx(1.16) and pmos["as"] == pytest.approx(0.58)
