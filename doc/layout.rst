@@ -143,3 +143,158 @@ OTA's own rows on the extracted netlist. The planted layout fault
 ``tests/faults/layout_crossed_gates.patch`` crosses the gates of two units of
 the NMOS input pair, which LVS must catch. Antenna and density rules are not
 run.
+
+Comparator
+==========
+
+Each of the two comparators (``xcmph`` and ``xcmpl`` in
+``levels/adc9_core.spice``) is the leaf cell ``comp``, drawn by
+``layout/comp.tcl``. The script lists the device groups row by row and hands
+them to ``draw_rows`` in ``layout/devices.tcl``, which centres each row,
+places the kit's generators and wires them. ``make layout`` writes
+``build/gds/comp.gds`` and ``build/pex/comp.spice``, which the converter's
+benches simulate (``signoff/adc.toml`` lists the cell with both keys).
+
+.. image:: plots/comp_layout.png
+
+The cell is 76.2 by 248.5 um, 18,712 um2 as ``signoff run
+signoff/comp.toml`` reports it at commit 72bc6bd. Most of the height is the
+resistor array.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents, left to right
+   * - 1 (bottom)
+     - bias mirror ``xmb1``/``xmb2``, tails ``xmta``/``xmtb`` with the
+       reference diode ``xmb3`` in one diffusion
+   * - 2
+     - preamp input and reference pairs, four groups
+   * - 3
+     - all preamp resistors in one array of 20 pieces
+   * - 4
+     - NMOS latch: output latch, output inverters, ``xml3``, clock switch,
+       input pair ``xml1``/``xml2``, clock switch, ``xml4``, inverters,
+       output latch
+   * - 5
+     - PMOS latch: output latch, inverters, resets, regeneration pair
+       ``xml5``/``xml6``, resets, inverters, output latch
+   * - 6 (top)
+     - level shifter ``xmdn``/``xmdp`` (``xmdp`` in its own n-well on VDDD)
+
+Rows 4 and 5 are mirror images about the middle, with the nets of one side
+exchanged for the other's (x and y, op and on, p and q, outa_b and outa, q1
+and q1b). The clock switch ``xml0`` is drawn as two fingers, one on either
+side of the input pair.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - Preamp pairs (``xma1``/``xma2``, ``xmr1``/``xmr2``)
+     - Each device is two fingers of 2 by 1 um in four groups, A1 R1 | A2 R2 |
+       R2 A2 | R1 A1, so that all four have their centroid in the middle and
+       each finger has one outer diffusion end
+   * - Degeneration resistors (``xra1``, ``xra2``, ``xrb1``, ``xrb2``)
+     - Two pieces of 63.15 um each, in the middle of the array in the order
+       a b B A A B b a
+   * - Loads (``xrl1`` to ``xrl6``)
+     - Six pieces a side, X Y Y X X Y on the left and Y X Y X X Y on the
+       right, centroid of both sides in the middle
+   * - Tails (``xmta``/``xmtb``)
+     - Two units of two 8 by 4 um fingers each, ABBA, between the two units of
+       the reference diode
+   * - Latch (``xml1`` to ``xml10``) and outputs
+     - Mirror images, each ring tied on its outer corner (central groups on
+       both corners)
+
+Every resistor is drawn as pieces in series, which adds one contact head (about
+0.4 kohm) per extra piece: 0.7 % on each degeneration resistor and on each
+load. LVS merges the pieces.
+
+Wiring
+------
+
+The channels between rows hold metal3 tracks, one per net, in a lower band for
+the row below and an upper band for the row above. A net with more than one
+track joins them through a metal4 riser over the rows, and VDDA and VSS have
+wide metal2 risers at both edges. The pairs of nets of the two sides are
+drawn as twins: their tracks span the same length, nested so that each has
+its partner's neighbours, and their stubs run to the farther of the two
+tracks. The clock's tracks lie nearest their rows, so its stubs cross no
+other track, and its riser lies in the middle. Every port is labelled on
+metal3 in the top cell, and so are the inner nets that benches probe (x, y,
+op, on, p, q, t, sa1, sa2, sb1, sb2, ta, tb, vbn, q1, q1b).
+
+The latch is sensitive to a femtofarad of difference between its sides
+(about 11 mV of offset per fF on p and q at tt, 4 mV on op and on, 3 mV on x
+and y), and the clock edge reaches x and y through any coupling that is not
+equal on both. ``doc/failures/comparator-layout-offset.rst`` records how the
+first layout missed this. Wiring capacitance of the critical nets, from
+``make layout`` at commit 72bc6bd (``build/pex/comp.spice``, all coupling
+included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring
+   * - ``x``, ``y``
+     - 26.41, 26.12 fF
+   * - ``op``, ``on``
+     - 37.64, 39.25 fF
+   * - ``p``, ``q``
+     - 20.41, 19.86 fF
+   * - ``outa``, ``outa_b``
+     - 37.58, 37.31 fF
+   * - ``q1``, ``q1b``
+     - 42.44, 44.12 fF
+   * - ``inp``, ``inn``
+     - 8.14, 8.38 fF
+   * - ``refp``, ``refn``
+     - 6.43, 7.74 fF
+   * - ``clk``
+     - 13.40 fF
+   * - all nets
+     - 0.57 pF
+
+The wire on op, on, p and q slows the common discharge that starts each
+decision, so the latch input pair is 3 by 0.5 um (see the failure note).
+
+Checks
+------
+
+``signoff run signoff/comp.toml`` runs Magic's and KLayout's DRC, LVS and the
+extraction, and then the comparator's own rows on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result at commit 72bc6bd
+   * - ``comp_decision_time``, 5 mV beyond the comparator's own threshold
+     - 2 ns
+     - 1.47, 1.54 and 1.61 ns at tt, ss and ff
+   * - ``comp_offset_sigma_high``, ``comp_offset_sigma_low``, 30 fixed-seed
+       samples at tt
+     - 30 mV
+     - 11.53 and 12.98 mV
+   * - ``comp_offset_range``, every sample of both connections
+     - ±250 mV
+     - −12.60 to +43.65 mV
+
+``benches/comp_offset.sp`` finds each threshold by bisection, ten steps over
+±0.3 V about its nominal value, each from a fresh operating point, and then
+times one decision 5 mV on either side. Without mismatch the offset is +11.4
+and +12.0 mV at tt, +14.4 and +14.9 mV at ss and +7.9 and +8.5 mV at ff, at
++Vref/4 and −Vref/4. The whole run took 2.4 CPU-minutes. Antenna and density
+rules are not run, and the cell has no LEF yet.

@@ -1,15 +1,11 @@
 # Comparator layout
 
-set gds_path [file join [pwd] build gds comp.gds]
-file mkdir [file dirname $gds_path]
-
-drc off
-units internal
-snap internal
+source layout/devices.tcl
 load comp
 cellname rename [cellname list self] comp
-
-source layout/devices.tcl
+drc off
+snap internal
+units internal
 
 # Split every resistor into two pieces and order them so that each
 # degeneration resistor and each side's load has its centroid in the middle
@@ -65,6 +61,8 @@ set settings [dict create \
 
 lassign [draw_rows comp $rows $settings] left bottom right top
 
+set gds_path [file join [pwd] build gds comp.gds]
+file mkdir [file dirname $gds_path]
 select top cell
 puts "comp: [format %.1f [expr {$right - $left}]] x [format %.1f [expr {$top - $bottom}]] um"
 gds write $gds_path

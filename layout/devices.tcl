@@ -292,19 +292,19 @@ proc draw_rows {block rows settings} {
         }
         set x [expr {-$span / 2.0}]
         set edge [expr {max($edge, $span / 2.0)}]
-        set half 0
+        set heights {0}
         set groups {}
         foreach group $row {
             lassign [extent $group] hx hy
+            lappend heights $hy
             lappend groups [list $group [expr {$x + $hx}]]
             set x [expr {$x + 2 * $hx + $gap}]
-            set half [expr {max($half, $hy)}]
             lassign [sides $group] above below
             foreach net $above { band_add bands [expr {$r + 1}] up $net }
             foreach net $below { band_add bands $r down $net }
         }
         lappend placed $groups
-        lappend halves $half
+        lappend halves [tcl::mathfunc::max {*}$heights]
     }
 
     # stack the bands' tracks and the rows
@@ -358,42 +358,28 @@ proc draw_rows {block rows settings} {
             }
         }
         set y [expr {$ty + 0.3}]
-        if {$c < $count} {
-            set half [lindex $halves $c]
-            lappend row_y [expr {$y + 0.8 + $half}]
-            set y [expr {$y + 1.6 + 2 * $half}]
-        }
+        if {$c == $count} break
+        lappend row_y [expr {$y + 0.8 + [lindex $halves $c]}]
+        set y [expr {[lindex $row_y end] + [lindex $halves $c] + 0.8}]
     }
     set top $y
 
-    # draw the groups and their stubs
+    # place each row's groups and run their stubs to the tracks
     set track_x [dict create]
-    for {set r 0} {$r < $count} {incr r} {
-        set cy [lindex $row_y $r]
-        puts "$block: row [expr {$r + 1}] of $count, [llength [lindex $placed $r]] groups"
-        foreach item [lindex $placed $r] {
+    set r 0
+    foreach groups $placed cy $row_y {
+        puts "$block: row [expr {$r + 1}] of $count, [llength $groups] groups"
+        foreach item $groups {
             lassign $item group cx
             foreach link [place $group $cx $cy] {
                 lassign $link side net link_x link_y
                 set key [expr {$side eq "up" ? "[expr {$r + 1}] up $net" : "$r down $net"}]
-                set ty [dict get $track_y $key]
-                set reach $ty
-                if {[dict exists $partner $net]} {
-                    set twin_key [lreplace $key 2 2 [dict get $partner $net]]
-                    if {[dict exists $track_y $twin_key]} {
-                        set twin_y [dict get $track_y $twin_key]
-                        set reach [expr {$side eq "up" ? max($ty, $twin_y) : min($ty, $twin_y)}]
-                    }
-                }
-                if {$side eq "up"} {
-                    rect m2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] [expr {$reach + 0.2}]
-                } else {
-                    rect m2 [expr {$link_x - 0.16}] [expr {$reach - 0.2}] [expr {$link_x + 0.16}] $link_y
-                }
-                via23 $link_x $ty
+                stub $side $link_x $link_y [farther_track $track_y $partner $key $side]
+                via23 $link_x [dict get $track_y $key]
                 dict lappend track_x $key $link_x
             }
         }
+        incr r
     }
 
     # Give every net with two or more tracks a metal4 riser midway between its
@@ -465,16 +451,8 @@ proc draw_rows {block rows settings} {
     }
     set ends [dict create]
     dict for {key span} $reach {
-        lassign $span lo hi
         set net [lindex $key 2]
-        if {[dict exists $partner $net]} {
-            set twin_key [lreplace $key 2 2 [dict get $partner $net]]
-            if {[dict exists $reach $twin_key]} {
-                lassign [dict get $reach $twin_key] twin_lo twin_hi
-                set lo [expr {min($lo, $twin_lo)}]
-                set hi [expr {max($hi, $twin_hi)}]
-            }
-        }
+        lassign [twin_span $reach $partner $key] lo hi
         set hi [expr {max($hi, $lo + 0.6)}]
         set ty [dict get $track_y $key]
         set half [expr {$net in $wide ? 0.55 : 0.2}]
@@ -539,4 +517,33 @@ proc riser_clear {spots taken} {
         lappend checked $spot
     }
     return 1
+}
+
+# the farther of a track and its twin's, seen from the row of the link
+proc farther_track {track_y partner key side} {
+    set own [dict get $track_y $key]
+    set twin_key [lreplace $key 2 2 [expr {[dict exists $partner [lindex $key 2]] ? [dict get $partner [lindex $key 2]] : ""}]]
+    if {![dict exists $track_y $twin_key]} {
+        return $own
+    }
+    set other [dict get $track_y $twin_key]
+    return [expr {$side eq "up" ? max($own, $other) : min($own, $other)}]
+}
+
+# a metal2 stub from a link at height from, up or down past a track at height to
+proc stub {side x from to} {
+    set end [expr {$side eq "up" ? $to + 0.2 : $to - 0.2}]
+    rect m2 [expr {$x - 0.16}] [expr {min($from, $end)}] [expr {$x + 0.16}] [expr {max($from, $end)}]
+}
+
+# the span of a track, widened to its twin's in the same band
+proc twin_span {reach partner key} {
+    lassign [dict get $reach $key] low high
+    set twin_key [lreplace $key 2 2 [expr {[dict exists $partner [lindex $key 2]] ? [dict get $partner [lindex $key 2]] : ""}]]
+    if {[dict exists $reach $twin_key]} {
+        lassign [dict get $reach $twin_key] twin_low twin_high
+        set low [expr {min($low, $twin_low)}]
+        set high [expr {max($high, $twin_high)}]
+    }
+    return [list $low $high]
 }

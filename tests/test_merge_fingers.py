@@ -20,9 +20,9 @@ C0 outp vss 1.5f
 """
 
 
-def join(tmp_path, text):
-    source = tmp_path / "ota.fingers.spice"
-    target = tmp_path / "ota.spice"
+def join(tmp_path, text, name="ota"):
+    source = tmp_path / f"{name}.fingers.spice"
+    target = tmp_path / f"{name}.spice"
     source.write_text(text)
     result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)],
                             capture_output=True, text=True)
@@ -95,12 +95,7 @@ C0 x vss 2.1f
 
 
 def test_comparator_resistors_pass_and_each_device_type_joins_apart(tmp_path):
-    source = tmp_path / "comp.fingers.spice"
-    target = tmp_path / "comp.spice"
-    source.write_text(COMPARATOR)
-    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)],
-                            capture_output=True, text=True)
-    print(result.stdout, result.stderr)
+    result, target = join(tmp_path, COMPARATOR, "comp")
     assert result.returncode == 0
     text = target.read_text()
     assert ".subckt comp x op on vdda vss" in text
