@@ -6,13 +6,8 @@
 * same codes (doc/simulation_cost.rst). KLU factors the matrix faster.
 .option xtrtol=7 klu
 
-* references through their source impedance
-vvrefp vrefp0 0 2.0
-rvrefp vrefp0 vrefp 50
-vvrefn vrefn0 0 1.0
-rvrefn vrefn0 vrefn 50
-vvcm vcm0 0 1.5
-rvcm vcm0 vcm 50
+* references through the stated source and bond wires
+.include refsource.inc
 
 * 5 MHz clock with real edges through 100 ohm
 .param duty=0.5

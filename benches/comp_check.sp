@@ -15,11 +15,8 @@ xc4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 cbiasok biasok 0 10f
 cbiasok_d biasok_d 0 5f
 
-* feed the ladder from the references
-vrefp refp_src 0 2.0
-rrefp refp_src vrefp 50
-vrefn refn_src 0 1.0
-rrefn refn_src vrefn 50
+* feed the ladder from the references through the stated source
+.include benches/refsource.inc
 xladder vrefp vrefn taph tapl 0 ladder
 
 * step the held input at 1.5 V common mode, 10 ns after each falling edge

@@ -5,12 +5,7 @@ mdac settling after a 2 V differential input step, loaded by the SHA sampling th
 * supplies and references through their source impedance
 vdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
-vvcm vcm0 0 1.5
-rvcm vcm0 vcm 50
-vvrefp vrefp0 0 2.0
-rvrefp vrefp0 vrefp 50
-vvrefn vrefn0 0 1.0
-rvrefn vrefn0 vrefn 50
+.include benches/refsource.inc
 xlad vrefp vrefn taph tapl 0 ladder
 
 * bias generator, running
