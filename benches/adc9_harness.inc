@@ -9,6 +9,12 @@
 * references through the stated source and bond wires
 .include refsource.inc
 
+* Give every node 1 Tohm to ground. Without it the run time depended on the
+* order of the netlist's lines, up to 20 times the iterations, because some
+* nodes are reached only through off transistors
+* (doc/failures/floating-node-iterations.rst).
+.option rshunt=1e12
+
 * 5 MHz clock with real edges through 100 ohm
 .param duty=0.5
 vclk clk0 0 pulse(0 {vddd} 50n 0.2n 0.2n {200n*duty-0.2n} 200n)

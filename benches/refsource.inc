@@ -10,10 +10,11 @@ cdecouple package 0 100n
 rbond package wire 0.2
 lbond wire pin 2n
 
-* The wire rings with the pin's few hundred fF near 8 GHz, and ngspice follows
-* that ringing in picosecond steps after every clock edge. 100 ohm across the
-* wire damps it and leaves it almost unchanged below 1 GHz.
-rdamp wire pin 100
+* With the pin's 0.2 pF the wire rings near 8 GHz, which ngspice follows in
+* picosecond steps after every clock edge. 30 ohm across it, a third of the
+* wire's 100 ohm characteristic impedance there, damps that ringing and leaves
+* the wire an inductance up to about 1 GHz.
+rdamp wire pin 30
 .ends refpin
 
 xvrefp vrefp refpin volts=2.0
