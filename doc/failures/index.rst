@@ -43,3 +43,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    tool-traps
    loop-phase-wrap
    comparator-layout-offset
+   floating-node-iterations
