@@ -143,3 +143,104 @@ OTA's own rows on the extracted netlist. The planted layout fault
 ``tests/faults/layout_crossed_gates.patch`` crosses the gates of two units of
 the NMOS input pair, which LVS must catch. Antenna and density rules are not
 run.
+
+SHA level
+=========
+
+``layout/sha.tcl`` draws the whole SHA: the drawn OTA core
+(``build/gds/ota.gds``, placed as the instance ``xota``), a column of wires at
+its right edge and the switched-capacitor network (``cells/sha_net.spice``) to
+the right of that column. ``make layout`` builds ``build/gds/sha.gds`` after
+the core and extracts it flat into ``build/pex/sha.spice``, with the core's
+fingers joined as for the OTA alone. The converter's benches simulate this
+netlist in place of ``levels/sha.spice``, so the SHA's summing nodes, outputs
+and switch wiring are extracted together with its OTA. The wiring procedures
+are in ``layout/devices.tcl`` (``draw_level`` and the procedures above it),
+which the MDAC level shares.
+
+.. image:: plots/sha_layout.png
+
+Floorplan
+---------
+
+The network has two rows under a summing channel. The capacitor row holds the
+four 0.25 pF units of the two sampling capacitors between the two top-plate
+switches, and the switch row holds the nine bottom-plate and reset switches,
+mirrored about the reset switch. Each transmission gate is an NMOS of one 10 um
+finger and a PMOS of two 15 um fingers, each in its own guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, top to bottom
+     - Contents
+   * - summing channel
+     - ``tpp`` and ``tpn`` between three VSS shields, then ``vcm`` and ``vdda``
+   * - capacitor row
+     - ``xstopp``, dummy, ``xc1a``, ``xc2a``, ``xc2b``, ``xc1b``, dummy, ``xstopn``
+   * - middle channel
+     - capacitor bottoms and top-plate gates from above, switch nets from below
+   * - switch row
+     - ``xsinp``, ``xsresp``, ``xstiep``, ``xsfbp``, ``xsrst``, then the same
+       mirrored for the negative side
+   * - gate channel
+     - the switches' phases and enables
+
+The capacitor units are 11.02 um square (251 fF each from the kit's model) in
+the order D A B B A D, common centroid with a dummy at each end, so every unit
+has a unit on either side. Both plates of a dummy are on VSS.
+
+Summing nodes and ports
+-----------------------
+
+The core's input tracks leave it on metal4 at their own height, shielded by
+metal4 VSS runs over the core's own metal3 shields. The network's summing
+tracks lie at the same two heights, so that both runs are straight. Every
+summing stub runs to the upper summing track and both tracks span the whole
+capacitor row, so that ``tpp`` and ``tpn`` meet the same stubs and the same
+length.
+
+The loop-break ports end on top of each other. The core's output run (``oap``,
+metal4) ends over the foot of the network's output column (``outp``, metal3),
+the core's input run (``gp``) over the start of the summing track (``tpp``),
+and the sink-gate run (``cmi``) over the top of the CMFB output column
+(``cmo``). The level above joins each pair with one via3 and no wire. The
+other ports are labelled on metal3 at the left end of their network tracks,
+and the core's CM sense node is labelled ``xota_sx`` for the loop bench.
+
+Wiring capacitance from ``make layout`` at the commit that adds this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Of which in the core
+   * - ``gp``, ``gn``
+     - 125.1, 125.2 fF
+     - 113.8, 113.8 fF
+   * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitor)
+     - 30.5, 30.4 fF
+     -
+   * - ``oap``, ``oan``
+     - 290.7, 267.9 fF
+     - 262.0, 239.6 fF
+   * - ``outp``, ``outn``
+     - 112.2, 100.2 fF
+     - 26.0, 13.9 fF
+
+The level adds equal wiring on both sides, within 0.4 fF. The output
+imbalances that remain are the core's own.
+
+Checks
+------
+
+``signoff run signoff/sha.toml`` runs DRC, LVS and the extraction of the
+level, and the row ``sha_hold_error`` on the extracted level alone
+(``benches/sha_hold.sp``): the SHA holds a 0.95 V input at an input CM of
+2.5 V, where its OTA works on the PMOS pair, after a warm-up conversion. The
+figure is the distance, at the MDAC's sampling edge with 45% duty, from the
+same hold run a second time with CLK high for 60 ns (a 140 ns hold). The
+held output against the sampled input is printed beside it. That difference is
+mostly the OTA's finite gain at full-scale output, which the model takes as
+the SHA's gain.

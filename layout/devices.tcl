@@ -221,3 +221,380 @@ proc place {group x y} {
     }
     return $links
 }
+
+# Level procedures: the drawn OTA core with a column of wires beside it, and
+# rows of network devices joined through metal3 channels
+
+# paint a metal3 run along x or y, or a metal4 run along x
+proc run3 {x1 y1 x2 y2} {
+    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] \
+        [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+proc run4 {y x1 x2} {
+    rect m4 [expr {min($x1, $x2) - 0.21}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.21}] [expr {$y + 0.2}]
+}
+
+# a via3 that fits on a 0.4 um metal3 track
+proc via3_small {x y} {
+    square m3 $x $y 0.4
+    square via3 $x $y 0.32
+    square m4 $x $y 0.42
+}
+
+# centre of a label of a loaded cell, in um
+proc label_point {name} {
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+}
+
+# half height of the tallest group of a row
+proc row_half {groups} {
+    set half 0
+    foreach group $groups {
+        set half [expr {max($half, [lindex [extent $group] 1])}]
+    }
+    return $half
+}
+
+# Place groups left to right from x with their centres on y. Returns the
+# links of every group and the right end of the row.
+proc place_row {groups x y gap} {
+    set links {}
+    foreach group $groups {
+        set hx [lindex [extent $group] 0]
+        set x [expr {$x + $hx}]
+        lappend links {*}[place $group $x $y]
+        set x [expr {$x + $hx + $gap}]
+    }
+    return [list $links [expr {$x - $gap}]]
+}
+
+# Run the stubs of one side of a channel to its tracks. tracks maps a net to
+# the y of its tracks there. A stub ends at the farthest track of its net, or
+# at the y given for its net in reach, with a via at each track of its own.
+# Returns a dict from net to the stub x positions.
+proc channel_stubs {links side tracks {reach {}}} {
+    set xs [dict create]
+    foreach link $links {
+        lassign $link link_side net x y
+        if {$link_side ne $side} continue
+        if {![dict exists $tracks $net]} {
+            error "no track for $net in the channel $side of y = $y"
+        }
+        set own [dict get $tracks $net]
+        set far [expr {$side eq "up" ? [tcl::mathfunc::max {*}$own] : [tcl::mathfunc::min {*}$own]}]
+        if {[dict exists $reach $net]} {
+            set far [dict get $reach $net]
+        }
+        if {$side eq "up"} {
+            rect m2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$far + 0.2}]
+        } else {
+            rect m2 [expr {$x - 0.16}] [expr {$far - 0.2}] [expr {$x + 0.16}] $y
+        }
+        foreach track_y $own {
+            via23 $x $track_y
+        }
+        dict lappend xs $net $x
+    }
+    return $xs
+}
+
+# Draw the tracks of a channel from each net's start x (or its first stub) to
+# its last stub, or to the x given in ends
+proc channel_tracks {tracks xs starts {ends {}}} {
+    dict for {net ys} $tracks {
+        set points {}
+        if {[dict exists $xs $net]} {
+            set points [dict get $xs $net]
+        }
+        if {[dict exists $starts $net]} {
+            lappend points [dict get $starts $net]
+        }
+        if {[dict exists $ends $net]} {
+            lappend points [dict get $ends $net]
+        }
+        if {[llength $points] == 0} continue
+        set lo [tcl::mathfunc::min {*}$points]
+        set hi [expr {max([tcl::mathfunc::max {*}$points], $lo + 0.6)}]
+        foreach y $ys {
+            run3 $lo $y $hi $y
+        }
+    }
+}
+
+# The NMOS and PMOS of one transmission gate, in the order met from the
+# left; a mirrored gate puts its PMOS first and its b side outward
+proc tgate_groups {name a b en en_b {mirrored 0}} {
+    if {$mirrored} {
+        return [list [mos p ${name}_p 15 0.5 [list [list $en_b $en_b] [list $a $b $a]] vdda] \
+                    [mos n ${name}_n 10 0.5 [list $en [list $b $a]] vss]]
+    }
+    return [list [mos n ${name}_n 10 0.5 [list $en [list $a $b]] vss] \
+                [mos p ${name}_p 15 0.5 [list [list $en_b $en_b] [list $a $b $a]] vdda]]
+}
+
+# give each net of a list a track, one pitch apart from y in direction step
+proc stack_tracks {nets y step {tracks {}}} {
+    foreach net $nets {
+        dict lappend tracks $net $y
+        set y [expr {$y + $step}]
+    }
+    return $tracks
+}
+
+# Bring OTA ports out to the right on metal4, each on its own track's y.
+# exits maps a port to the x where its run ends. With via 1 the run drops
+# onto the metal3 below its end; otherwise it only overlaps it, so that the
+# level above joins the two nets there with one via.
+proc ota_exits {points start exits} {
+    foreach {port end via} $exits {
+        lassign [dict get $points $port] x y
+        via3_small $x $y
+        run4 $y [expr {min($x, $start)}] $end
+        if {$via} {
+            via3_small $end $y
+        }
+    }
+}
+
+# label a net on metal at a point of the top cell
+proc mark {net x y layer} {
+    box values [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
+    label $net c $layer
+}
+
+# Draw a level: the OTA core at the origin, a column of metal3 wires at its
+# right edge, and the network to the right of it in two rows. The
+# capacitor row (caps) faces the summing channel above it and the middle
+# channel below it; the switch row faces the middle channel above and the
+# gate channel below. middle_down and middle_up list the middle channel's
+# nets met from above and from below, top first, and shared those met from
+# both. reset names the level's nets on the core's rst and rst_b.
+proc draw_level {name caps switches middle_down middle_up shared gates reset ports gds_path {caps_gap 1.2}} {
+    gds read build/gds/ota.gds
+
+    # read the core's port and probe labels
+    load ota
+    select top cell
+    set points [dict create]
+    foreach net {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss sx} {
+        dict set points $net [label_point $net]
+    }
+    lassign $reset rst rst_b
+
+    load $name
+    box values 0 0 0 0
+    getcell ota child 0 0 parent 0 0
+    identify xota
+    set ota_right [expr {[lindex [box values] 2] / 200.0}]
+
+    # Columns of metal3 beside the core, left to right. Core ports cross
+    # them on metal4 at their own y, and so do the network's tracks that
+    # join them.
+    set column [dict create]
+    set x [expr {$ota_right + 2.5}]
+    foreach net [list cmo outn outp vss vcm vdda $rst $rst_b] {
+        dict set column $net $x
+        set x [expr {$x + 1.2}]
+    }
+    set net_left [expr {$x + 0.8}]
+
+    # The summing nodes leave the core on the y of its input tracks, and the
+    # network's summing tracks take the same y, so that both runs are straight
+    lassign [dict get $points inp] inp_x inp_y
+    lassign [dict get $points inn] inn_x inn_y
+    set summing_x [expr {min($inp_x, $inn_x)}]
+
+    # Summing channel: each summing track between VSS shields. The shields
+    # of the core's input tracks are 1.4 um away, and the network's take the
+    # same y.
+    set shield_low [expr {$inp_y - 1.4}]
+    set shield_mid [expr {($inp_y + $inn_y) / 2.0}]
+    set shield_high [expr {$inn_y + 1.4}]
+    set top_tracks [dict create vss [list $shield_low $shield_mid $shield_high] tpp $inp_y tpn $inn_y]
+    set top_tracks [stack_tracks {vcm vdda} [expr {$shield_high + 1.4}] 1.4 $top_tracks]
+
+    # stack rows and channels downwards from the summing channel
+    set caps_half [row_half $caps]
+    set caps_y [expr {$shield_low - 1.4 - $caps_half}]
+    set caps_bottom [expr {$caps_y - $caps_half}]
+    set middle_tracks [stack_tracks $middle_down [expr {$caps_bottom - 1.4}] -0.7]
+    set middle_low [expr {$caps_bottom - 1.4 - 0.7 * [llength $middle_down]}]
+    set up_tracks [stack_tracks $middle_up $middle_low -0.7]
+    set switches_half [row_half $switches]
+    set switches_y [expr {$middle_low - 0.7 * ([llength $middle_up] - 1) - 1.4 - $switches_half}]
+    set gate_tracks [stack_tracks $gates [expr {$switches_y - $switches_half - 1.4}] -0.7]
+
+    # place the rows
+    set row_x [expr {$net_left + 1.0 + 0.8 * [llength $shared]}]
+    puts "$name: capacitor row at y = [format %.2f $caps_y], switch row at y = [format %.2f $switches_y]"
+    lassign [place_row $caps $row_x $caps_y $caps_gap] caps_links caps_right
+    lassign [place_row $switches $row_x $switches_y 2.5] switch_links switch_right
+
+    # Summing stubs all run to the upper summing track, and both summing
+    # tracks run the whole row, so that each node meets the same stubs and
+    # length
+    set reach [dict create tpp $inn_y tpn $inn_y]
+    set top_xs [channel_stubs $caps_links up $top_tracks $reach]
+    set summing_end [tcl::mathfunc::max {*}[dict get $top_xs tpp] {*}[dict get $top_xs tpn]]
+    channel_tracks $top_tracks $top_xs [dict create vss $net_left tpp $net_left tpn $net_left vcm $net_left vdda $net_left] \
+        [dict create tpp $summing_end tpn $summing_end vss $summing_end]
+
+    # Middle channel: capacitor bottoms and top-plate gates from above,
+    # switch nets from below. A net met from both sides has a track on each,
+    # joined by a metal2 jumper at the left end.
+    set upper [channel_stubs $caps_links down $middle_tracks]
+    set lower [channel_stubs $switch_links up $up_tracks]
+    set starts [dict create]
+    foreach net [list {*}$middle_down {*}$middle_up] {
+        if {$net ni $shared} {
+            dict set starts $net $net_left
+        }
+    }
+    set jumper_x [expr {$net_left + 0.4}]
+    foreach net $shared {
+        dict set starts $net $jumper_x
+        set y1 [dict get $middle_tracks $net]
+        set y2 [dict get $up_tracks $net]
+        rect m2 [expr {$jumper_x - 0.16}] [expr {$y2 - 0.2}] [expr {$jumper_x + 0.16}] [expr {$y1 + 0.2}]
+        via23 $jumper_x $y1
+        via23 $jumper_x $y2
+        channel_tracks [dict create $net $y1] $upper $starts
+        channel_tracks [dict create $net $y2] $lower $starts
+        set jumper_x [expr {$jumper_x + 0.8}]
+    }
+    dict set starts vss $net_left
+    channel_tracks [dict remove $middle_tracks {*}$shared] $upper $starts
+    channel_tracks [dict remove $up_tracks {*}[lsearch -all -inline -not $shared vss]] $lower $starts
+
+    # gate channel below the switches
+    set gate_xs [channel_stubs $switch_links down $gate_tracks]
+    set gate_starts [dict create]
+    dict for {net ys} $gate_tracks {
+        dict set gate_starts $net $net_left
+    }
+    channel_tracks $gate_tracks $gate_xs $gate_starts
+
+    # Bring the core's ports out. Outputs, CMFB output and summing nodes end
+    # over the metal3 of the net that the level above joins them to.
+    set edge [expr {$ota_right + 1.0}]
+    ota_exits $points 1e9 [list \
+        cmo [dict get $column cmo] 1 \
+        cmi [dict get $column cmo] 0 \
+        vss [dict get $column vss] 1 \
+        vcm [dict get $column vcm] 1 \
+        rst [dict get $column $rst] 1 \
+        rst_b [dict get $column $rst_b] 1 \
+        vsw $edge 0 \
+        ib $edge 0 \
+        vdda [dict get $column vdda] 1]
+    ota_exits $points $summing_x [list inp $net_left 0 inn $net_left 0]
+
+    # Start the shorter of each pair of output runs further left, so that
+    # both sides carry the same length of metal4
+    foreach {positive negative via} {outp outn 0 senp senn 1} {
+        set reach_p [expr {[dict get $column outp] - [lindex [dict get $points $positive] 0]}]
+        set reach_n [expr {[dict get $column outn] - [lindex [dict get $points $negative] 0]}]
+        set reach [expr {max($reach_p, $reach_n)}]
+        ota_exits $points [expr {[dict get $column outp] - $reach}] [list $positive [dict get $column outp] $via]
+        ota_exits $points [expr {[dict get $column outn] - $reach}] [list $negative [dict get $column outn] $via]
+    }
+
+    # Shield the summing runs on metal4 from the core to the network, tied
+    # to the core's input shields and to the VSS column
+    foreach y [list $shield_low $shield_mid $shield_high] {
+        run4 $y [expr {$summing_x - 1.0}] $net_left
+        via3_small [dict get $column vss] $y
+        via3_small $net_left $y
+    }
+    foreach y [list $shield_low $shield_high] {
+        via3_small [expr {$summing_x + 0.7}] $y
+    }
+
+    # draw the columns
+    set ends [dict create \
+        cmo [list [dict get $points cmo] [dict get $points cmi]] \
+        outp [list [dict get $points outp] [dict get $points senp]] \
+        outn [list [dict get $points outn] [dict get $points senn]] \
+        vss [list [dict get $points vss] [list 0 $shield_high]] \
+        vcm [list [dict get $points vcm] [list 0 [dict get $up_tracks vcm]]] \
+        vdda [list [dict get $points vdda] [list 0 [dict get $up_tracks vdda]]] \
+        $rst [list [dict get $points rst] [list 0 [dict get $gate_tracks $rst]]] \
+        $rst_b [list [dict get $points rst_b] [list 0 [dict get $gate_tracks $rst_b]]]]
+    dict for {net pair} $ends {
+        set x [dict get $column $net]
+        run3 $x [lindex $pair 0 1] $x [lindex $pair 1 1]
+    }
+
+    # lengthen the shorter output column at its foot to match the other
+    set span_p [expr {[lindex [dict get $points senp] 1] - [lindex [dict get $points outp] 1]}]
+    set span_n [expr {[lindex [dict get $points senn] 1] - [lindex [dict get $points outn] 1]}]
+    foreach {net span other} [list outp $span_p $span_n outn $span_n $span_p] {
+        if {$span < $other} {
+            set foot [lindex [dict get $points $net] 1]
+            set x [dict get $column $net]
+            run3 $x [expr {$foot - ($other - $span)}] $x $foot
+        }
+    }
+
+    # join the network's tracks to the columns on metal4
+    foreach {net y} [list \
+        vcm [dict get $top_tracks vcm] vdda [dict get $top_tracks vdda] \
+        vss [dict get $up_tracks vss] vdda [dict get $up_tracks vdda] vcm [dict get $up_tracks vcm] \
+        outp [dict get $up_tracks outp] outn [dict get $up_tracks outn] \
+        $rst [dict get $gate_tracks $rst] $rst_b [dict get $gate_tracks $rst_b]] {
+        run4 $y [dict get $column $net] $net_left
+        via3_small [dict get $column $net] $y
+        via3_small $net_left $y
+    }
+
+    # label the ports on metal in the top cell, in the schematic's order
+    set fixed [dict create \
+        outp [list [dict get $column outp] [lindex [dict get $points outp] 1] m3] \
+        outn [list [dict get $column outn] [lindex [dict get $points outn] 1] m3] \
+        oap [list [dict get $column outp] [lindex [dict get $points outp] 1] m4] \
+        oan [list [dict get $column outn] [lindex [dict get $points outn] 1] m4] \
+        tpp [list $net_left $inp_y m3] \
+        tpn [list $net_left $inn_y m3] \
+        gp [list $net_left $inp_y m4] \
+        gn [list $net_left $inn_y m4] \
+        cmo [list [dict get $column cmo] [lindex [dict get $points cmi] 1] m3] \
+        cmi [list [dict get $column cmo] [lindex [dict get $points cmi] 1] m4] \
+        vcm [list [dict get $column vcm] [lindex [dict get $points vcm] 1] m4] \
+        vsw [list $edge [lindex [dict get $points vsw] 1] m4] \
+        ib [list $edge [lindex [dict get $points ib] 1] m4] \
+        vdda [list [dict get $column vdda] [lindex [dict get $points vdda] 1] m4] \
+        vss [list [dict get $column vss] [lindex [dict get $points vss] 1] m4]]
+    set index 0
+    foreach net $ports {
+        if {[dict exists $fixed $net]} {
+            mark $net {*}[dict get $fixed $net]
+        } elseif {[dict exists $middle_tracks $net]} {
+            mark $net $net_left [dict get $middle_tracks $net] m3
+        } elseif {[dict exists $up_tracks $net]} {
+            mark $net $net_left [dict get $up_tracks $net] m3
+        } else {
+            mark $net $net_left [dict get $gate_tracks $net] m3
+        }
+        port make [incr index]
+    }
+
+    # label the core's CM sense node, which the loop benches tie to the outputs
+    lassign [dict get $points sx] x y
+    via3_small $x $y
+    square m4 $x $y 0.5
+    mark xota_sx $x $y m4
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "$name: [format %.1f [expr {($x2 - $x1) / 200.0}]] x [format %.1f [expr {($y2 - $y1) / 200.0}]] um"
+    drc on
+    drc catchup
+    drc check
+    drc catchup
+    puts "$name: [drc list count total] DRC errors in Magic"
+    gds write $gds_path
+    puts "$name: wrote $gds_path"
+}

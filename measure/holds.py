@@ -93,3 +93,22 @@ def worst_hold(judged):
         if abs(errors[index]) > worst[0]:
             worst = (float(abs(errors[index])), level, index)
     return worst, max(hold for _, _, hold in judged)
+
+
+def input_hold(time, columns, warm_up=1):
+    """Held differential output at the MDAC's sampling edge of the one judged input hold.
+
+    The record holds warm_up conversions and then exactly one more. Returns
+    the held differential output, read just ahead of its first hold end, and
+    the sampled input, read as judge_conversion reads it.
+    """
+    threshold = 0.5 * float(np.max(columns["v(vdda)"]))
+    conversions = conversion_holds(time, columns["v(sin)"], columns["v(p2e)"], threshold, holds=1)
+    if len(conversions) != warm_up + 1:
+        raise DataError(f"{len(conversions)} conversions in the record, {warm_up} warm-up and one judged expected")
+    edge, ends = conversions[-1]
+    at = ends[0] - HOLD_LEAD
+    held = value_at(time, columns["v(soutp)"], at) - value_at(time, columns["v(soutn)"], at)
+    differential = columns["v(inp)"] - columns["v(inn)"]
+    sampled = window_mean(time, differential, edge - SAMPLE_LEAD - SAMPLE_WINDOW, edge - SAMPLE_LEAD)
+    return float(held), sampled

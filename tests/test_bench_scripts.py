@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"],
+SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"], ["benches/sha_hold.py"],
            ["benches/conversions.py", "adc_dc"], ["benches/conversions.py", "wake", "0.2e-6"]]
 
 
@@ -160,3 +160,28 @@ def test_adc_dc_levels_sit_mid_code_and_reach_the_ends_of_the_swing():
         code = ideal_code(level)
         assert ideal_code(level - 0.45 * lsb) == code == ideal_code(level + 0.45 * lsb)
     assert ideal_code(levels[0]) >= 509 and ideal_code(levels[1]) <= 2
+
+
+def sha_hold_records(folder, held_error, settled_error, stop_hold=1):
+    """The SHA hold bench's two records: one warm-up and one judged conversion each."""
+    sha_record(folder / "sha_hold.txt", [[0.001] * 9], [held_error], stop_hold)
+    sha_record(folder / "sha_hold_long.txt", [[0.001] * 9], [settled_error], stop_hold)
+
+
+def test_sha_hold_reads_the_distance_from_the_settled_hold(tmp_path):
+    for held, settled, expected in ((0.0007, 0.0002, 0.5), (0.0002, 0.0007, 0.5), (-0.0011, 0.0, 1.1)):
+        sha_hold_records(tmp_path, held, settled)
+        result = run(["benches/sha_hold.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        assert figures(result.stdout)["hold_err_mv"] == pytest.approx(expected, abs=0.005)
+
+
+def test_sha_hold_refuses_a_record_without_the_judged_hold(tmp_path):
+    sha_hold_records(tmp_path, 0.0, 0.0, stop_hold=0)
+    assert run(["benches/sha_hold.py"], tmp_path).returncode != 0
+
+
+def test_sha_hold_refuses_a_missing_long_hold(tmp_path):
+    sha_hold_records(tmp_path, 0.0, 0.0)
+    (tmp_path / "sha_hold_long.txt").unlink()
+    assert run(["benches/sha_hold.py"], tmp_path).returncode != 0
