@@ -136,7 +136,7 @@ crossings: rtl layout
 # Drawn blocks from the kit's PCells, and their pictures in doc/plots
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ota sha
+DRAWN := ota sha mdac
 
 .PHONY: layout layout-png
 
@@ -148,7 +148,7 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl
 	test -s $@
 
 # the levels place the drawn core
-build/gds/sha.gds: build/gds/ota.gds
+build/gds/sha.gds build/gds/mdac.gds: build/gds/ota.gds
 
 # extracted netlist that the benches simulate, parallel fingers merged
 build/pex/%.spice: build/gds/%.gds layout/extract.tcl layout/merge_fingers.py

@@ -5,6 +5,7 @@ ota input-referred offset in the SHA hold configuration
 .include cells/bias.spice
 .include cells/comp.spice
 .include cells/sha_net.spice
+.include cells/mdac_net.spice
 .include levels/sha.spice
 .include levels/mdac.spice
 

@@ -8,6 +8,8 @@ sha hold error at the mdac sampling edge, sha level alone
 .include cells/swdrv.spice
 .include cells/refdec.spice
 .include cells/comp.spice
+.include cells/sha_net.spice
+.include cells/mdac_net.spice
 .include levels/sha.spice
 .include levels/mdac.spice
 .include benches/sha_harness.inc

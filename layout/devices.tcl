@@ -523,9 +523,20 @@ proc draw_level {name caps switches middle_down middle_up shared gates reset por
         vdda [list [dict get $points vdda] [list 0 [dict get $up_tracks vdda]]] \
         $rst [list [dict get $points rst] [list 0 [dict get $gate_tracks $rst]]] \
         $rst_b [list [dict get $points rst_b] [list 0 [dict get $gate_tracks $rst_b]]]]
+    set joins [list \
+        vcm [dict get $top_tracks vcm] vdda [dict get $top_tracks vdda] \
+        vss [dict get $up_tracks vss] vdda [dict get $up_tracks vdda] vcm [dict get $up_tracks vcm] \
+        outp [dict get $up_tracks outp] outn [dict get $up_tracks outn] \
+        $rst [dict get $gate_tracks $rst] $rst_b [dict get $gate_tracks $rst_b]]
     dict for {net pair} $ends {
+        set ys [list [lindex $pair 0 1] [lindex $pair 1 1]]
+        foreach {join y} $joins {
+            if {$join eq $net} {
+                lappend ys $y
+            }
+        }
         set x [dict get $column $net]
-        run3 $x [lindex $pair 0 1] $x [lindex $pair 1 1]
+        run3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
     }
 
     # lengthen the shorter output column at its foot to match the other
@@ -539,12 +550,16 @@ proc draw_level {name caps switches middle_down middle_up shared gates reset por
         }
     }
 
-    # join the network's tracks to the columns on metal4
-    foreach {net y} [list \
-        vcm [dict get $top_tracks vcm] vdda [dict get $top_tracks vdda] \
-        vss [dict get $up_tracks vss] vdda [dict get $up_tracks vdda] vcm [dict get $up_tracks vcm] \
-        outp [dict get $up_tracks outp] outn [dict get $up_tracks outn] \
-        $rst [dict get $gate_tracks $rst] $rst_b [dict get $gate_tracks $rst_b]] {
+    # Join the network's tracks to the columns on metal4. Such a run must
+    # keep clear of every core run that reaches past its column.
+    set core_runs [list outp outp oan outn cmi cmo vss vss cmo cmo]
+    foreach {net y} $joins {
+        foreach {port end} $core_runs {
+            set core_y [lindex [dict get $points [expr {$port eq "oan" ? "outn" : $port}]] 1]
+            if {abs($core_y - $y) < 0.75 && [dict get $column $end] >= [dict get $column $net]} {
+                error "$name: the $net run at y = $y meets the core's $port run at y = $core_y"
+            }
+        }
         run4 $y [dict get $column $net] $net_left
         via3_small [dict get $column $net] $y
         via3_small $net_left $y

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"], ["benches/sha_hold.py"],
+SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"], ["benches/sha_hold.py"], ["benches/mdac_gain.py"],
            ["benches/conversions.py", "adc_dc"], ["benches/conversions.py", "wake", "0.2e-6"]]
 
 
@@ -185,3 +185,38 @@ def test_sha_hold_refuses_a_missing_long_hold(tmp_path):
     sha_hold_records(tmp_path, 0.0, 0.0)
     (tmp_path / "sha_hold_long.txt").unlink()
     assert run(["benches/sha_hold.py"], tmp_path).returncode != 0
+
+
+def gain_record(path, gain, first=0.24, second=-0.24, offset=0.0003):
+    """MDAC record: samples where p2e falls at 199 and 399 ns, residues read at 299 and 499 ns."""
+    t = np.arange(0, 520e-9, 0.1e-9)
+    p2e = np.where(((t > 101e-9) & (t < 199e-9)) | ((t > 301e-9) & (t < 399e-9)), 3.3, 0.0)
+    p1e = np.where(((t > 201e-9) & (t < 299e-9)) | ((t > 401e-9) & (t < 499e-9)), 3.3, 0.0)
+    vin = np.where(t < 250e-9, first, second)
+    residue = np.zeros(t.size)
+    residue[(t > 200e-9) & (t < 300e-9)] = gain * first + offset
+    residue[(t > 400e-9) & (t < 500e-9)] = gain * second + offset
+    write(path, ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(p1e)", "v(p2e)", "v(vdda)"],
+          [t, 1.5 + residue / 2, 1.5 - residue / 2, 1.5 + vin / 2, 1.5 - vin / 2, p1e, p2e, np.full(t.size, 3.3)])
+
+
+def test_mdac_gain_reads_a_known_gain_error_of_either_sign(tmp_path):
+    for gain, error in ((1.998, 0.1), (2.001, 0.05), (-2.0, 200.0)):
+        gain_record(tmp_path / "gain.txt", gain)
+        result = run(["benches/mdac_gain.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        values = figures(result.stdout)
+        assert values["gain"] == pytest.approx(gain, abs=1e-5)
+        assert values["gain_err_pct"] == pytest.approx(error, abs=1e-3)
+
+
+def test_mdac_gain_refuses_equal_samples(tmp_path):
+    gain_record(tmp_path / "gain.txt", 2.0, first=0.24, second=0.24)
+    assert run(["benches/mdac_gain.py"], tmp_path).returncode != 0
+
+
+def test_mdac_gain_refuses_a_record_with_one_residue(tmp_path):
+    gain_record(tmp_path / "gain.txt", 2.0)
+    lines = (tmp_path / "gain.txt").read_text().splitlines()
+    (tmp_path / "gain.txt").write_text("\n".join(lines[:4000]) + "\n")
+    assert run(["benches/mdac_gain.py"], tmp_path).returncode != 0
