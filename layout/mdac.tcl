@@ -5,9 +5,10 @@ units internal
 snap internal
 source layout/devices.tcl
 
-# Top-plate switches either side of the capacitor units, in common centroid
-# with a dummy at each end and one in the middle: Cs Cf Csn Cfn on each side,
-# mirrored, so that each unit's neighbours couple equally into Cs and Cf
+# Top-plate switches either side of the capacitor units, each capacitor in
+# common centroid about a middle dummy, with a dummy at each end. From either
+# end inward come the positive Cs and Cf, then the negative Cf and Cs, so that
+# the couplings between neighbouring units add equally to each Cs and its Cf.
 set unit 11.02
 set caps [list \
     {*}[tgate_groups xstopp vcm tpn p2e p2e_b] \
