@@ -244,3 +244,134 @@ same hold run a second time with CLK high for 60 ns (a 140 ns hold). The
 held output against the sampled input is printed beside it. That difference is
 mostly the OTA's finite gain at full-scale output, which the model takes as
 the SHA's gain.
+
+MDAC level
+==========
+
+``layout/mdac.tcl`` draws the MDAC the same way, through ``draw_level``: the
+core as ``xota``, the column of wires, and the network of
+``cells/mdac_net.spice`` in a capacitor row and a switch row. ``make layout``
+writes ``build/gds/mdac.gds`` and ``build/pex/mdac.spice``.
+
+.. image:: plots/mdac_layout.png
+
+The capacitor row holds eight 0.25 pF units between the two top-plate
+switches, in the order D A B C' D' X D' C' B A D, where A and B are the
+positive side's Cs and Cf, C' and D' the negative side's Cs and Cf, and X a
+dummy. Every capacitor is common centroid about the middle dummy. Each unit of
+a side's Cs has the same neighbours' plates as a unit of its Cf, so the
+couplings between neighbouring units (0.13 fF for each pair at the 2.5 um
+spacing used here) add equally to Cs and Cf and leave their ratio alone. The
+switch row holds the sampling, reference and feedback switches of the
+positive side, the reset switch, and the same mirrored for the negative side.
+
+Wiring capacitance from ``make layout`` at the commit that adds this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - ``gp``, ``gn``
+     - 125.1, 125.2 fF
+   * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitors)
+     - 45.5, 45.1 fF
+   * - plate-to-plate wiring of each Cs and Cf
+     - 23.3 fF, the same for all four
+   * - ``tpn`` to the negative Cf bottom, ``tpp`` to the positive one
+     - 0.26, 0.26 fF
+   * - ``oap``, ``oan``
+     - 290.8, 267.9 fF
+   * - ``outp``, ``outn``
+     - 121.7, 108.2 fF (26.0 and 13.9 fF of them in the core)
+
+Capacitor matching
+------------------
+
+The unit is 11.02 um square, 251 fF by the kit's model, of which 8.4 fF is
+the perimeter term. The kit's mismatch model gives each MIM instance a
+standard deviation of 2.8% divided by the square root of its area in square
+microns, so the spread of a capacitor depends on its total area and not on
+how it is split. The unit is as large as two units a capacitor allow, which is
+the fewest that can sit in common centroid, and equal units make the
+perimeter and neighbour terms cancel in every ratio. The expected errors,
+one standard deviation from that model, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Standard deviation
+   * - one unit
+     - 0.25%
+   * - one 0.5 pF capacitor of two units
+     - 0.18%
+   * - Cs/Cf of one MDAC side
+     - 0.25%
+   * - MDAC gain 1 + Cs/Cf of one side
+     - 0.13%
+   * - SHA positive against negative capacitor
+     - 0.25%
+
+The SHA's gain is one whatever its capacitor, because the capacitor that
+samples is the one that is flipped around.
+
+Checks
+------
+
+``signoff run signoff/mdac.toml`` runs DRC, LVS and the extraction of the
+level and the row ``mdac_gain_error`` on the extracted level alone
+(``benches/mdac_gain.sp``): the MDAC samples +0.24 V and then -0.24 V with
+d = 0, loaded by the SHA, and the gain is the change of the residue that the
+SHA takes over the change of the sampled input. The planted fault
+``tests/faults/mdac_feedback_cap.patch`` draws one unit of the positive Cf
+small in both the script and the network cell. LVS then still matches, and
+the converter's ``model`` bench must miss ``model_sndr`` (the fault's
+``build = "make layout"`` in ``signoff/adc.toml`` rebuilds the level).
+
+Nets between drawn blocks
+-------------------------
+
+With both levels drawn, the loop-break joins (``oap`` to ``outp``, ``gp`` to
+``tpp``, ``cmo`` to ``cmi`` and their negative sides) have no length, since
+each pair of ports ends one over the other. The nets that still run between
+drawn blocks keep their estimated loads in ``levels/adc9_core.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Estimated load
+   * - ``soutp``, ``soutn``
+     - SHA output to the MDAC input and both comparators
+     - 40 fF each
+   * - ``moutp``, ``moutn``
+     - MDAC output to the SHA's residue input
+     - 40 fF each
+
+The phases, enables and reference selects, the bias currents, ``vcm``,
+``vrefp``, ``vrefn`` and ``tapl`` reach the levels from blocks that are not
+drawn yet.
+
+Areas
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - OTA core
+     - 253.4 x 295.3 um
+     - 74,825 um2
+   * - SHA level, its core included
+     - 376.5 x 295.3 um
+     - 111,189 um2
+   * - MDAC level, its core included
+     - 468.0 x 295.3 um
+     - 138,218 um2
+
+The areas are the bounding boxes that ``signoff run`` reports
+(``sha.area_um2``, ``mdac.area_um2``).

@@ -39,3 +39,5 @@ Each note records one failure met while designing adc9, its cause and its fix.
    crossing-cm-and-gain
    tool-traps
    loop-phase-wrap
+   level-metal4-joins
+   sha-hold-static-error
