@@ -335,6 +335,41 @@ proc tgate_groups {name a b en en_b {mirrored 0}} {
                 [mos p ${name}_p 15 0.5 [list [list $en_b $en_b] [list $a $b $a]] vdda]]
 }
 
+# The capacitor row of a level: the top-plate switch of tpn, the units with
+# their {top bottom} plates from left to right, and the top-plate switch of
+# tpp mirrored
+proc capacitor_row {side plates en en_b} {
+    set groups [tgate_groups xstopp vcm tpn $en $en_b]
+    set index 0
+    foreach pair $plates {
+        lassign $pair top bottom
+        lappend groups [cap xcu[incr index] $side $top $bottom]
+    }
+    return [list {*}$groups {*}[tgate_groups xstopn vcm tpp $en $en_b 1]]
+}
+
+# The switch row of a level: the positive side's gates {name a b en en_b}
+# from the left, the centre gate, then the negative side's in mirror order,
+# named with n for the final p and with the nets of swaps exchanged
+proc mirrored_switches {gates centre swaps} {
+    set groups {}
+    foreach gate $gates {
+        lappend groups {*}[tgate_groups {*}$gate]
+    }
+    lappend groups {*}[tgate_groups {*}$centre]
+    foreach gate [lreverse $gates] {
+        lassign $gate name a b en en_b
+        set name "[string range $name 0 end-1]n"
+        foreach net {a b} {
+            if {[dict exists $swaps [set $net]]} {
+                set $net [dict get $swaps [set $net]]
+            }
+        }
+        lappend groups {*}[tgate_groups $name $a $b $en $en_b 1]
+    }
+    return $groups
+}
+
 # give each net of a list a track, one pitch apart from y in direction step
 proc stack_tracks {nets y step {tracks {}}} {
     foreach net $nets {
@@ -373,6 +408,9 @@ proc mark {net x y layer} {
 # nets met from above and from below, top first, and shared those met from
 # both. reset names the level's nets on the core's rst and rst_b.
 proc draw_level {name caps switches middle_down middle_up shared gates reset ports gds_path {caps_gap 1.2}} {
+    drc off
+    units internal
+    snap internal
     gds read build/gds/ota.gds
 
     # read the core's port and probe labels
