@@ -7,6 +7,12 @@ mdac loop gain, broken at the CMFB output, the OTA input and the OTA output
 * KLU factors the matrix faster than the default solver
 .option klu
 
+* Raise gmin from 1e-12 to 1e-10 S. With the drawn levels the reset
+* configuration's operating point failed to converge after some hold sweeps,
+* and this moves the margins by under 0.1 degree
+* (doc/failures/loop-reset-operating-point.rst).
+.option gmin=1e-10
+
 * supplies and references through their source impedance
 vdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}

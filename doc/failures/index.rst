@@ -41,3 +41,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    loop-phase-wrap
    level-metal4-joins
    sha-hold-static-error
+   loop-reset-operating-point
