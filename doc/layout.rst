@@ -208,7 +208,7 @@ and the sink-gate run (``cmi``) over the top of the CMFB output column
 other ports are labelled on metal3 at the left end of their network tracks,
 and the core's CM sense node is labelled ``xota_sx`` for the loop bench.
 
-Wiring capacitance from ``make layout`` at the commit that adds this section:
+Wiring capacitance from ``make layout`` at commit 46bf2f0:
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,25 @@ figure is the distance, at the MDAC's sampling edge with 45% duty, from the
 same hold run a second time with CLK high for 60 ns (a 140 ns hold). The
 held output against the sampled input is printed beside it. That difference is
 mostly the OTA's finite gain at full-scale output, which the model takes as
-the SHA's gain.
+the SHA's gain (``doc/failures/sha-hold-static-error.rst``).
+
+``signoff run signoff/sha.toml`` at commit 4121aba (2.4 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``sha_hold_error`` (at most 1 mV)
+     - Held output against the sampled input
+   * - tt
+     - 0.093 mV
+     - -1.572 mV
+   * - ss
+     - 0.036 mV
+     - -0.996 mV
+   * - ff
+     - 0.179 mV
+     - -1.662 mV
 
 MDAC level
 ==========
@@ -265,7 +283,7 @@ spacing used here) add equally to Cs and Cf and leave their ratio alone. The
 switch row holds the sampling, reference and feedback switches of the
 positive side, the reset switch, and the same mirrored for the negative side.
 
-Wiring capacitance from ``make layout`` at the commit that adds this section:
+Wiring capacitance from ``make layout`` at commit afe796a:
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +347,24 @@ small in both the script and the network cell. LVS then still matches, and
 the converter's ``model`` bench must miss ``model_sndr`` (the fault's
 ``build = "make layout"`` in ``signoff/adc.toml`` rebuilds the level).
 
+``signoff run signoff/mdac.toml`` at commit 4121aba (1.0 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - ``mdac_gain_error`` (at most 0.1%)
+   * - tt
+     - 1.99877
+     - 0.062%
+   * - ss
+     - 1.99928
+     - 0.036%
+   * - ff
+     - 1.99840
+     - 0.080%
+
 Nets between drawn blocks
 -------------------------
 
@@ -375,3 +411,62 @@ Areas
 
 The areas are the bounding boxes that ``signoff run`` reports
 (``sha.area_um2``, ``mdac.area_um2``).
+
+Converter rows with the drawn levels
+------------------------------------
+
+Each bench below was run alone with ``signoff sim signoff/adc.toml BENCH
+--corner tt``, before on commit 80dc92d (the schematic levels with their
+estimated wiring around the extracted OTA) and after on commit 4121aba (both
+levels extracted). CPU time is user plus system time of the whole command,
+with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row (limit)
+     - Before
+     - After
+     - CPU before, after (min)
+   * - ``sha_cm``
+     - ``sha_output_cm`` (30 mV), ``sha_output_cm_margin`` (24 mV)
+     - 22.70 mV
+     - 20.25 mV
+     - 9.8, 11.1
+   * - ``sha_cm_ends``
+     - ``sha_output_cm_ends`` (30 mV)
+     - 22.67 mV
+     - 20.16 mV
+     - 1.3, 1.2
+   * - ``sha_loop``
+     - ``sha_cm_loop_pm``, ``sha_dm_loop_pm`` (45 degrees)
+     - 62.51, 75.89 degrees
+     - 63.79, 77.41 degrees
+     - 5.9, 5.6
+   * - ``mdac_loop``
+     - ``mdac_cm_loop_pm``, ``mdac_dm_loop_pm`` (45 degrees)
+     - 58.81, 77.30 degrees
+     - 60.66, 78.84 degrees
+     - 4.3, 4.5
+   * - ``mdac_settle``
+     - ``mdac_settling`` (70 ns)
+     - 27.98 ns
+     - 32.77 ns
+     - 0.65, 0.79
+   * - ``adc_dc``
+     - ``convert_typical`` (1 LSB)
+     - 0 LSB
+     - 1 LSB (code 510 for 509 at +0.989 V, input CM 0.5 V)
+     - 8.7, 7.2
+
+At ss and ff, ``sha_cm`` gives 6.33 and 20.52 mV after (11.1 and 10.4
+CPU-minutes), where the CI run of commit 5b3398d gave 5.2 and 22.7 mV. The
+extracted SHA holds 116 devices and 1,137 wiring capacitors and the MDAC 129
+and 1,223, against the OTA's 76 and 884, and ``sha_cm`` costs 13% more CPU
+time than with the schematic levels, so no capacitance threshold was set.
+
+The worst held differential output against the sampled input in ``sha_cm``
+grew from 1.29 to 1.66 mV at an input CM of 2.5 V, and the MDAC settles 4.8 ns
+later. ``model`` at tt gives an SNDR of 54.72 dB with the drawn levels
+(1.6 CPU-minutes) and 41.98 dB with the planted capacitor fault.
