@@ -144,6 +144,228 @@ OTA's own rows on the extracted netlist. The planted layout fault
 the NMOS input pair, which LVS must catch. Antenna and density rules are not
 run.
 
+SHA level
+=========
+
+``layout/sha.tcl`` draws the whole SHA: the drawn OTA core
+(``build/gds/ota.gds``, placed as the instance ``xota``), a column of wires at
+its right edge and the switched-capacitor network (``cells/sha_net.spice``) to
+the right of that column. ``make layout`` builds ``build/gds/sha.gds`` after
+the core and extracts it flat into ``build/pex/sha.spice``, with the core's
+fingers joined as for the OTA alone. The converter's benches simulate this
+netlist in place of ``levels/sha.spice``, so the SHA's summing nodes, outputs
+and switch wiring are extracted together with its OTA. The wiring procedures
+are in ``layout/devices.tcl`` (``draw_level`` and the procedures above it),
+which the MDAC level shares.
+
+.. image:: plots/sha_layout.png
+
+Floorplan
+---------
+
+The network has two rows under a summing channel. The capacitor row holds the
+four 0.25 pF units of the two sampling capacitors between the two top-plate
+switches, and the switch row holds the nine bottom-plate and reset switches,
+mirrored about the reset switch. Each transmission gate is an NMOS of one 10 um
+finger and a PMOS of two 15 um fingers, each in its own guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, top to bottom
+     - Contents
+   * - summing channel
+     - ``tpp`` and ``tpn`` between three VSS shields, then ``vcm`` and ``vdda``
+   * - capacitor row
+     - ``xstopp``, dummy, ``xc1a``, ``xc2a``, ``xc2b``, ``xc1b``, dummy, ``xstopn``
+   * - middle channel
+     - capacitor bottoms and top-plate gates from above, switch nets from below
+   * - switch row
+     - ``xsinp``, ``xsresp``, ``xstiep``, ``xsfbp``, ``xsrst``, then the same
+       mirrored for the negative side
+   * - gate channel
+     - the switches' phases and enables
+
+The capacitor units are 11.02 um square (251 fF each from the kit's model) in
+the order D A B B A D, common centroid with a dummy at each end, so every unit
+has a unit on either side. Both plates of a dummy are on VSS.
+
+Summing nodes and ports
+-----------------------
+
+The core's input tracks leave it on metal4 at their own height, shielded by
+metal4 VSS runs over the core's own metal3 shields. The network's summing
+tracks lie at the same two heights, so that both runs are straight. Every
+summing stub runs to the upper summing track and both tracks span the whole
+capacitor row, so that ``tpp`` and ``tpn`` meet the same stubs and the same
+length.
+
+The loop-break ports end on top of each other. The core's output run (``oap``,
+metal4) ends over the foot of the network's output column (``outp``, metal3),
+the core's input run (``gp``) over the start of the summing track (``tpp``),
+and the sink-gate run (``cmi``) over the top of the CMFB output column
+(``cmo``). The level above joins each pair with one via3 and no wire. The
+other ports are labelled on metal3 at the left end of their network tracks,
+and the core's CM sense node is labelled ``xota_sx`` for the loop bench.
+
+Wiring capacitance from ``make layout`` at commit 46bf2f0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Of which in the core
+   * - ``gp``, ``gn``
+     - 125.1, 125.2 fF
+     - 113.8, 113.8 fF
+   * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitor)
+     - 30.5, 30.4 fF
+     -
+   * - ``oap``, ``oan``
+     - 290.7, 267.9 fF
+     - 262.0, 239.6 fF
+   * - ``outp``, ``outn``
+     - 112.2, 100.2 fF
+     - 26.0, 13.9 fF
+
+The level adds equal wiring on both sides, within 0.4 fF. The output
+imbalances that remain are the core's own.
+
+Checks
+------
+
+``signoff run signoff/sha.toml`` runs DRC, LVS and the extraction of the
+level, and the row ``sha_hold_error`` on the extracted level alone
+(``benches/sha_hold.sp``): the SHA holds a 0.95 V input at an input CM of
+2.5 V, where its OTA works on the PMOS pair, after a warm-up conversion. The
+figure is the distance, at the MDAC's sampling edge with 45% duty, from the
+same hold run a second time with CLK high for 60 ns (a 140 ns hold). The
+held output against the sampled input is printed beside it. That difference is
+mostly the OTA's finite gain at full-scale output, which the model takes as
+the SHA's gain (``doc/failures/sha-hold-static-error.rst``).
+
+``signoff run signoff/sha.toml`` at commit 4121aba (2.4 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``sha_hold_error`` (at most 1 mV)
+     - Held output against the sampled input
+   * - tt
+     - 0.093 mV
+     - -1.572 mV
+   * - ss
+     - 0.036 mV
+     - -0.996 mV
+   * - ff
+     - 0.179 mV
+     - -1.662 mV
+
+MDAC level
+==========
+
+``layout/mdac.tcl`` draws the MDAC the same way, through ``draw_level``: the
+core as ``xota``, the column of wires, and the network of
+``cells/mdac_net.spice`` in a capacitor row and a switch row. ``make layout``
+writes ``build/gds/mdac.gds`` and ``build/pex/mdac.spice``.
+
+.. image:: plots/mdac_layout.png
+
+The capacitor row holds eight 0.25 pF units between the two top-plate
+switches, in the order D A B C' D' X D' C' B A D, where A and B are the
+positive side's Cs and Cf, C' and D' the negative side's Cs and Cf, and X a
+dummy. Every capacitor is common centroid about the middle dummy. Each unit of
+a side's Cs has the same neighbours' plates as a unit of its Cf, so the
+couplings between neighbouring units (0.13 fF for each pair at the 2.5 um
+spacing used here) add equally to Cs and Cf and leave their ratio alone. The
+switch row holds the sampling, reference and feedback switches of the
+positive side, the reset switch, and the same mirrored for the negative side.
+
+Wiring capacitance from ``make layout`` at commit afe796a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - ``gp``, ``gn``
+     - 125.1, 125.2 fF
+   * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitors)
+     - 45.5, 45.1 fF
+   * - plate-to-plate wiring of each Cs and Cf
+     - 23.3 fF, the same for all four
+   * - ``tpn`` to the negative Cf bottom, ``tpp`` to the positive one
+     - 0.26, 0.26 fF
+   * - ``oap``, ``oan``
+     - 290.8, 267.9 fF
+   * - ``outp``, ``outn``
+     - 121.7, 108.2 fF (26.0 and 13.9 fF of them in the core)
+
+Capacitor matching
+------------------
+
+The unit is 11.02 um square, 251 fF by the kit's model, of which 8.4 fF is
+the perimeter term. The kit's mismatch model gives each MIM instance a
+standard deviation of 2.8% divided by the square root of its area in square
+microns, so the spread of a capacitor depends on its total area and not on
+how it is split. The unit is as large as two units a capacitor allow, which is
+the fewest that can sit in common centroid, and equal units make the
+perimeter and neighbour terms cancel in every ratio. The expected errors,
+one standard deviation from that model, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Standard deviation
+   * - one unit
+     - 0.25%
+   * - one 0.5 pF capacitor of two units
+     - 0.18%
+   * - Cs/Cf of one MDAC side
+     - 0.25%
+   * - MDAC gain 1 + Cs/Cf of one side
+     - 0.13%
+   * - SHA positive against negative capacitor
+     - 0.25%
+
+The SHA's gain is one whatever its capacitor, because the capacitor that
+samples is the one that is flipped around.
+
+Checks
+------
+
+``signoff run signoff/mdac.toml`` runs DRC, LVS and the extraction of the
+level and the row ``mdac_gain_error`` on the extracted level alone
+(``benches/mdac_gain.sp``): the MDAC samples +0.24 V and then -0.24 V with
+d = 0, loaded by the SHA, and the gain is the change of the residue that the
+SHA takes over the change of the sampled input. The planted fault
+``tests/faults/mdac_feedback_cap.patch`` draws one unit of the positive Cf
+small in both the script and the network cell. LVS then still matches, and
+the converter's ``model`` bench must miss ``model_sndr`` (the fault's
+``build = "make layout"`` in ``signoff/adc.toml`` rebuilds the level).
+
+``signoff run signoff/mdac.toml`` at commit 4121aba (1.0 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - ``mdac_gain_error`` (at most 0.1%)
+   * - tt
+     - 1.99877
+     - 0.062%
+   * - ss
+     - 1.99928
+     - 0.036%
+   * - ff
+     - 1.99840
+     - 0.080%
+
+
 Comparator
 ==========
 
@@ -298,3 +520,109 @@ times one decision 5 mV on either side. Without mismatch the offset is +11.4
 and +12.0 mV at tt, +14.4 and +14.9 mV at ss and +7.9 and +8.5 mV at ff, at
 +Vref/4 and −Vref/4. The whole run took 2.4 CPU-minutes. Antenna and density
 rules are not run, and the cell has no LEF yet.
+
+Nets between drawn blocks
+-------------------------
+
+With both levels drawn, the loop-break joins (``oap`` to ``outp``, ``gp`` to
+``tpp``, ``cmo`` to ``cmi`` and their negative sides) have no length, since
+each pair of ports ends one over the other. The nets that still run between
+drawn blocks keep their estimated loads in ``levels/adc9_core.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Estimated load
+   * - ``soutp``, ``soutn``
+     - SHA output to the MDAC input and both comparators
+     - 40 fF each
+   * - ``moutp``, ``moutn``
+     - MDAC output to the SHA's residue input
+     - 40 fF each
+
+The phases, enables and reference selects, the bias currents, ``vcm``,
+``vrefp``, ``vrefn`` and ``tapl`` reach the levels from blocks that are not
+drawn yet.
+
+Areas
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - OTA core
+     - 253.4 x 295.3 um
+     - 74,825 um2
+   * - SHA level, its core included
+     - 376.5 x 295.3 um
+     - 111,189 um2
+   * - MDAC level, its core included
+     - 468.0 x 295.3 um
+     - 138,218 um2
+
+The areas are the bounding boxes that ``signoff run`` reports
+(``sha.area_um2``, ``mdac.area_um2``).
+
+Converter rows with the drawn levels
+------------------------------------
+
+Each bench below was run alone with ``signoff sim signoff/adc.toml BENCH
+--corner tt``, before on commit 80dc92d (the schematic levels with their
+estimated wiring around the extracted OTA) and after on commit 4121aba (both
+levels extracted). CPU time is user plus system time of the whole command,
+with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row (limit)
+     - Before
+     - After
+     - CPU before, after (min)
+   * - ``sha_cm``
+     - ``sha_output_cm`` (30 mV), ``sha_output_cm_margin`` (24 mV)
+     - 22.70 mV
+     - 20.25 mV
+     - 9.8, 11.1
+   * - ``sha_cm_ends``
+     - ``sha_output_cm_ends`` (30 mV)
+     - 22.67 mV
+     - 20.16 mV
+     - 1.3, 1.2
+   * - ``sha_loop``
+     - ``sha_cm_loop_pm``, ``sha_dm_loop_pm`` (45 degrees)
+     - 62.51, 75.89 degrees
+     - 63.79, 77.41 degrees
+     - 5.9, 5.6
+   * - ``mdac_loop``
+     - ``mdac_cm_loop_pm``, ``mdac_dm_loop_pm`` (45 degrees)
+     - 58.81, 77.30 degrees
+     - 60.66, 78.84 degrees
+     - 4.3, 4.5
+   * - ``mdac_settle``
+     - ``mdac_settling`` (70 ns)
+     - 27.98 ns
+     - 32.77 ns
+     - 0.65, 0.79
+   * - ``adc_dc``
+     - ``convert_typical`` (1 LSB)
+     - 0 LSB
+     - 1 LSB (code 510 for 509 at +0.989 V, input CM 0.5 V)
+     - 8.7, 7.2
+
+At ss and ff, ``sha_cm`` gives 6.33 and 20.52 mV after (11.1 and 10.4
+CPU-minutes), where the CI run of commit 5b3398d gave 5.2 and 22.7 mV. The
+extracted SHA holds 116 devices and 1,137 wiring capacitors and the MDAC 129
+and 1,223, against the OTA's 76 and 884, and ``sha_cm`` costs 13% more CPU
+time than with the schematic levels, so no capacitance threshold was set.
+
+The worst held differential output against the sampled input in ``sha_cm``
+grew from 1.29 to 1.66 mV at an input CM of 2.5 V, and the MDAC settles 4.8 ns
+later. ``model`` at tt gives an SNDR of 54.72 dB with the drawn levels
+(1.6 CPU-minutes) and 41.98 dB with the planted capacitor fault.

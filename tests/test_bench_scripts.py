@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"],
+SCRIPTS = [["benches/loop_pm.py"], ["benches/sha_cm.py"], ["benches/mdac_settle.py"], ["benches/sha_hold.py"], ["benches/mdac_gain.py"],
            ["benches/conversions.py", "adc_dc"], ["benches/conversions.py", "wake", "0.2e-6"]]
 
 
@@ -160,3 +160,63 @@ def test_adc_dc_levels_sit_mid_code_and_reach_the_ends_of_the_swing():
         code = ideal_code(level)
         assert ideal_code(level - 0.45 * lsb) == code == ideal_code(level + 0.45 * lsb)
     assert ideal_code(levels[0]) >= 509 and ideal_code(levels[1]) <= 2
+
+
+def sha_hold_records(folder, held_error, settled_error, stop_hold=1):
+    """The SHA hold bench's two records: one warm-up and one judged conversion each."""
+    sha_record(folder / "sha_hold.txt", [[0.001] * 9], [held_error], stop_hold)
+    sha_record(folder / "sha_hold_long.txt", [[0.001] * 9], [settled_error], stop_hold)
+
+
+def test_sha_hold_reads_the_distance_from_the_settled_hold(tmp_path):
+    for held, settled, expected in ((0.0007, 0.0002, 0.5), (0.0002, 0.0007, 0.5), (-0.0011, 0.0, 1.1)):
+        sha_hold_records(tmp_path, held, settled)
+        result = run(["benches/sha_hold.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        assert figures(result.stdout)["hold_err_mv"] == pytest.approx(expected, abs=0.005)
+
+
+def test_sha_hold_refuses_a_record_without_the_judged_hold(tmp_path):
+    sha_hold_records(tmp_path, 0.0, 0.0, stop_hold=0)
+    assert run(["benches/sha_hold.py"], tmp_path).returncode != 0
+
+
+def test_sha_hold_refuses_a_missing_long_hold(tmp_path):
+    sha_hold_records(tmp_path, 0.0, 0.0)
+    (tmp_path / "sha_hold_long.txt").unlink()
+    assert run(["benches/sha_hold.py"], tmp_path).returncode != 0
+
+
+def gain_record(path, gain, first=0.24, second=-0.24, offset=0.0003):
+    """MDAC record: samples where p2e falls at 199 and 399 ns, residues read at 299 and 499 ns."""
+    t = np.arange(0, 520e-9, 0.1e-9)
+    p2e = np.where(((t > 101e-9) & (t < 199e-9)) | ((t > 301e-9) & (t < 399e-9)), 3.3, 0.0)
+    p1e = np.where(((t > 201e-9) & (t < 299e-9)) | ((t > 401e-9) & (t < 499e-9)), 3.3, 0.0)
+    vin = np.where(t < 250e-9, first, second)
+    residue = np.zeros(t.size)
+    residue[(t > 200e-9) & (t < 300e-9)] = gain * first + offset
+    residue[(t > 400e-9) & (t < 500e-9)] = gain * second + offset
+    write(path, ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(p1e)", "v(p2e)", "v(vdda)"],
+          [t, 1.5 + residue / 2, 1.5 - residue / 2, 1.5 + vin / 2, 1.5 - vin / 2, p1e, p2e, np.full(t.size, 3.3)])
+
+
+def test_mdac_gain_reads_a_known_gain_error_of_either_sign(tmp_path):
+    for gain, error in ((1.998, 0.1), (2.001, 0.05), (-2.0, 200.0)):
+        gain_record(tmp_path / "gain.txt", gain)
+        result = run(["benches/mdac_gain.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        values = figures(result.stdout)
+        assert values["gain"] == pytest.approx(gain, abs=1e-5)
+        assert values["gain_err_pct"] == pytest.approx(error, abs=1e-3)
+
+
+def test_mdac_gain_refuses_equal_samples(tmp_path):
+    gain_record(tmp_path / "gain.txt", 2.0, first=0.24, second=0.24)
+    assert run(["benches/mdac_gain.py"], tmp_path).returncode != 0
+
+
+def test_mdac_gain_refuses_a_record_with_one_residue(tmp_path):
+    gain_record(tmp_path / "gain.txt", 2.0)
+    lines = (tmp_path / "gain.txt").read_text().splitlines()
+    (tmp_path / "gain.txt").write_text("\n".join(lines[:4000]) + "\n")
+    assert run(["benches/mdac_gain.py"], tmp_path).returncode != 0
