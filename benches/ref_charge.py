@@ -53,7 +53,7 @@ def main():
         print("usage: python3 benches/ref_charge.py build/DIR/spec/BENCH/CORNER [sampling-edge node]")
         return 2
     run = Path(sys.argv[1]).resolve()
-    edge = sys.argv[2] if len(sys.argv) == 3 else "p1e"
+    edge = sys.argv[2] if len(sys.argv) == 3 else "xcore.p1e"
     folder = ROOT / "build" / "ref_charge" / "_".join(run.parts[-2:])
     try:
         make_copy(run, folder, edge)

@@ -1,10 +1,12 @@
 * Reference pins through the stated source
 .subckt refpin pin volts=1
 
-* source at its limits: 10 ohm, decoupled by 100 nF at the package pin
+* source at its limits: 10 ohm, decoupled by 10 nF at the package pin. The
+* product, 0.1 us, sets how fast a pin recovers when VDDA returns after the
+* macro's junctions have pulled it down (doc/failures/reference-recovery.rst)
 vsource source 0 {volts}
 rsource source package 10
-cdecouple package 0 100n
+cdecouple package 0 10n
 
 * bond wire
 rbond package wire 0.2

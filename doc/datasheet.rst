@@ -74,6 +74,66 @@ Pins
      - VDDD
      - high for one clock period while D holds a new code
 
+Reference pins
+--------------
+
+VREFP, VREFN and VCM have no buffer in the macro. VREFP and VREFN feed the
+comparators' threshold ladder (about 12.5 uA at tt) and the MDAC's reference
+switches, which take charge from them in every amplify phase, depending on
+the decision. VCM takes back the charge that the input's common mode leaves
+on the SHA's capacitors. Each pin needs a source that meets the table; the
+converter's benches drive every pin so (``benches/refsource.inc``), with no
+decoupling on chip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - Value
+   * - Source output impedance, DC to 1 MHz
+     - at most 10 ohm
+   * - Decoupling at the package pin
+     - 10 nF or less with 10 ohm; the product of impedance and decoupling at
+       most 0.1 us
+   * - Bond wire and package, per pin
+     - up to 2 nH and 0.2 ohm
+   * - On-chip decoupling
+     - none needed
+
+The decoupling is bounded from above because the macro's devices pull a
+driven pin down while VDDA is absent (VREFP to 1.74 V and VCM to 1.26 V
+through 10 ohm at tt, about 25 mA from each source), and the pin must recover
+before the first conversion after VDDA returns
+(``doc/failures/reference-recovery.rst``). Keep the pins undriven while VDDA
+is absent where the chip allows it.
+
+Figures from ``python3 benches/ref_charge.py`` on the ``adc_dc`` run at tt and
+an input CM of 0.5 V (commit 2199f20 with 10 nF at each pin, 50 sampling
+edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Steady current
+     - Largest switched charge in a period
+     - Error at the sampling edges
+   * - VREFP
+     - 12.48 uA out of the source
+     - +0.288 pC
+     - -0.140 to -0.113 mV
+   * - VREFN
+     - 12.53 uA into the source
+     - -0.277 pC
+     - +0.120 to +0.152 mV
+   * - VCM
+     - 0.11 uA
+     - -2.712 pC
+     - -0.046 to +0.073 mV
+
+VREFP - VREFN is 0.252 to 0.277 mV low at the sampling edges, 0.07 LSB, most
+of it the ladder's current through the 10.2 ohm of source and wire.
+
 Transfer and timing
 -------------------
 
@@ -458,12 +518,70 @@ DNL and INL of the model at ff, from a ramp of 16,384 conversions.
 Layout
 ------
 
+Four blocks are drawn from the kit's device generators by Magic Tcl scripts
+in ``layout/`` (``make layout``), and the converter's benches simulate their
+extracted netlists: the OTA core, the SHA and the MDAC as whole levels around
+it (their capacitors, switches, summing nodes and outputs), and the
+comparator, used twice. Each passes Magic's DRC and the kit's KLayout deck,
+LVS and the extraction in its own configuration (``signoff/ota.toml``,
+``sha.toml``, ``mdac.toml``, ``comp.toml``), and ``doc/layout.rst``
+describes their matching, the wiring capacitance of their critical nets and
+the nets still left between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - OTA core
+     - 356.6 x 296.5 um
+     - 105,190 um2
+   * - SHA level, its OTA included
+     - 479.3 x 295.3 um
+     - 141,555 um2
+   * - MDAC level, its OTA included
+     - 570.9 x 295.3 um
+     - 168,585 um2
+   * - Comparator, one of two
+     - 76.2 x 248.5 um
+     - 18,712 um2
+
 .. image:: plots/ota_layout.png
 
-The OTA core is drawn from the kit's device generators in seven rows with
-metal3 channels and a metal2 spine, 74,825 um2 per OTA. It passes Magic's DRC
-and the kit's KLayout deck with no error, and LVS matches 83 devices and 15
-ports. ``doc/layout.rst`` describes its matching and the nets drawn with care.
+.. image:: plots/sha_layout.png
+
+.. image:: plots/mdac_layout.png
+
+.. image:: plots/comp_layout.png
+
+The rest of the macro is not drawn. Its analog blocks (bias generator,
+reference ladder, clock generator, switch drivers, reference decoder and
+level shifters) hold about 2,250 um2 of gate area, which at the 7 to 14 times
+their gate area that the drawn blocks take (the OTA 6.6, the comparator 14)
+is about 16,000 to 32,000 um2. The sequencer is 2,133 um2 of standard cells,
+about 4,300 um2 placed at half density. Each level places its network in the lower part of its right side, under its
+wiring column, which leaves a corner of about 210 by 215 um free above the
+MDAC's network (about 120 by 215 um above the SHA's). The floorplan below
+places the two levels with the comparators between them, since the SHA's
+output runs to the MDAC's input and to both comparators, and the undrawn
+blocks in the MDAC level's free corner. Its estimated area, with a 10 um
+margin all round, is about 1,222 by 315 um, 0.39 mm2. This is a sketch from
+the drawn sizes, not a layout.
+
+::
+
+    +------------------------+--------+--------+---------------+----------+
+    |                        |        |        |               | bias,    |
+    |  SHA level             |  comp  |  comp  |  MDAC level   | ladder,  |
+    |  479 x 295 um          |  high  |  low   |  571 x 295 um | clkgen,  |
+    |  (OTA core, wiring     |  76 x  |  76 x  |  (OTA core,   | drivers, |
+    |  column, network       |  249   |  249   |  wiring       | refdec,  |
+    |  lower right)          |  um    |  um    |  column)      | logic    |
+    |                        |        |        |               +----------+
+    |                        |        |        |               | network  |
+    +------------------------+--------+--------+---------------+----------+
+      <--------------------------- about 1,202 um -------------------------->
 
 Limitations
 -----------

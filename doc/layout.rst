@@ -106,7 +106,11 @@ capacitance. ``signoff`` checks that this netlist matches the schematic and
 holds Magic's capacitance (``doc/failures/extraction-finger-merge.rst``).
 
 Wiring capacitance of the nets that set the OTA's speed and accuracy, from
-``signoff extract`` of the layout at commit e78fb64:
+``make layout`` at commit 2199f20 (the core of commit 7370538, with the
+cascodes of ``doc/failures/ff-full-scale-gain.rst``), summed by
+``python3 layout/net_caps.py build/pex/ota.spice NET``. The fold nodes carry
+no label, so they were read by the drains of the input pairs (``xmn2``,
+``xmn1``, ``xmp2`` and ``xmp1``):
 
 .. list-table::
    :header-rows: 1
@@ -114,25 +118,25 @@ Wiring capacitance of the nets that set the OTA's speed and accuracy, from
    * - Net
      - Wiring
    * - ``inp``, ``inn``
-     - 113.8, 113.8 fF
+     - 151.9, 151.8 fF
    * - ``outp``, ``outn``
-     - 261.9, 239.5 fF
+     - 387.7, 344.3 fF
    * - ``foldpp``, ``foldpn``
-     - 349.6, 362.5 fF
+     - 480.6, 489.9 fF
    * - ``foldnp``, ``foldnn``
-     - 194.2, 200.6 fF
+     - 293.1, 298.5 fF
    * - ``ps``, ``ns``
-     - 373.0, 220.7 fF
+     - 441.0, 283.7 fF
    * - ``sx``
-     - 76.7 fF
+     - 96.4 fF
    * - ``cmo``, ``cmi``
-     - 253.0, 88.1 fF
+     - 303.8, 88.1 fF
    * - all nets
-     - 5.44 pF
+     - 7.63 pF
 
-At commit 7b6515a the sense capacitors are 0.2 pF each and the CMFB and
-cascode-bias devices resized (``doc/failures/crossing-cm-and-gain.rst``).
-``make layout`` then extracts 88.2 fF on ``sx`` and 5.45 pF on all nets.
+At commit e78fb64, before the cascodes grew to 3 um length, the same nets read
+113.8 fF on each input, 261.9 and 239.5 fF on the outputs and 5.44 pF on all
+nets.
 
 Checks
 ------
@@ -208,7 +212,10 @@ and the sink-gate run (``cmi``) over the top of the CMFB output column
 other ports are labelled on metal3 at the left end of their network tracks,
 and the core's CM sense node is labelled ``xota_sx`` for the loop bench.
 
-Wiring capacitance from ``make layout`` at commit 46bf2f0:
+Wiring capacitance from ``make layout`` at commit 2199f20, summed by
+``python3 layout/net_caps.py build/pex/sha.spice NET`` (every extracted
+coupling of the net, device capacitance left out), and for the core from
+``build/pex/ota.spice``:
 
 .. list-table::
    :header-rows: 1
@@ -217,20 +224,22 @@ Wiring capacitance from ``make layout`` at commit 46bf2f0:
      - Wiring
      - Of which in the core
    * - ``gp``, ``gn``
-     - 125.1, 125.2 fF
-     - 113.8, 113.8 fF
+     - 175.9, 175.9 fF
+     - 151.9, 151.8 fF
    * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitor)
      - 30.5, 30.4 fF
      -
    * - ``oap``, ``oan``
-     - 290.7, 267.9 fF
-     - 262.0, 239.6 fF
+     - 429.1, 383.9 fF
+     - 387.7, 344.3 fF
    * - ``outp``, ``outn``
-     - 112.2, 100.2 fF
+     - 111.5, 99.5 fF
      - 26.0, 13.9 fF
 
-The level adds equal wiring on both sides, within 0.4 fF. The output
-imbalances that remain are the core's own.
+The level adds equal wiring on both sides of the summing nodes and of the
+network's outputs, within 0.1 fF (24.0 and 24.1 fF on ``gp`` and ``gn``,
+85.5 and 85.6 fF on ``outp`` and ``outn``), and 41.4 and 39.6 fF on ``oap``
+and ``oan``. The output imbalances that remain are mostly the core's own.
 
 Checks
 ------
@@ -283,7 +292,8 @@ spacing used here) add equally to Cs and Cf and leave their ratio alone. The
 switch row holds the sampling, reference and feedback switches of the
 positive side, the reset switch, and the same mirrored for the negative side.
 
-Wiring capacitance from ``make layout`` at commit afe796a:
+Wiring capacitance from ``make layout`` at commit 2199f20, summed as for the
+SHA (``build/pex/mdac.spice``):
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +301,7 @@ Wiring capacitance from ``make layout`` at commit afe796a:
    * - Net
      - Wiring
    * - ``gp``, ``gn``
-     - 125.1, 125.2 fF
+     - 175.9, 175.9 fF (151.9 and 151.8 fF of them in the core)
    * - ``tpp``, ``tpn`` (less the plate-to-plate wiring of their own capacitors)
      - 45.5, 45.1 fF
    * - plate-to-plate wiring of each Cs and Cf
@@ -299,9 +309,9 @@ Wiring capacitance from ``make layout`` at commit afe796a:
    * - ``tpn`` to the negative Cf bottom, ``tpp`` to the positive one
      - 0.26, 0.26 fF
    * - ``oap``, ``oan``
-     - 290.8, 267.9 fF
+     - 429.1, 383.9 fF (387.7 and 344.3 fF of them in the core)
    * - ``outp``, ``outn``
-     - 121.7, 108.2 fF (26.0 and 13.9 fF of them in the core)
+     - 121.0, 107.5 fF (26.0 and 13.9 fF of them in the core)
 
 Capacitor matching
 ------------------
@@ -536,15 +546,17 @@ drawn blocks keep their estimated loads in ``levels/adc9_core.spice``:
      - From, to
      - Estimated load
    * - ``soutp``, ``soutn``
-     - SHA output to the MDAC input and both comparators
+     - SHA output to the MDAC input and the inputs of both drawn comparators
      - 40 fF each
    * - ``moutp``, ``moutn``
      - MDAC output to the SHA's residue input
      - 40 fF each
 
 The phases, enables and reference selects, the bias currents, ``vcm``,
-``vrefp``, ``vrefn`` and ``tapl`` reach the levels from blocks that are not
-drawn yet.
+``vrefp``, ``vrefn`` and ``tapl`` reach the levels, and the clock, the ladder's
+taps and the bias reach the comparators, from blocks that are not drawn yet,
+with no wire load. The comparators' outputs run to the reference decoder and
+the level shifters, also not drawn.
 
 Areas
 -----
@@ -556,17 +568,22 @@ Areas
      - Size
      - Area
    * - OTA core
-     - 253.4 x 295.3 um
-     - 74,825 um2
+     - 356.6 x 296.5 um
+     - 105,190 um2
    * - SHA level, its core included
-     - 376.5 x 295.3 um
-     - 111,189 um2
+     - 479.3 x 295.3 um
+     - 141,555 um2
    * - MDAC level, its core included
-     - 468.0 x 295.3 um
-     - 138,218 um2
+     - 570.9 x 295.3 um
+     - 168,585 um2
+   * - Comparator, one of two
+     - 76.2 x 248.5 um
+     - 18,712 um2
 
 The areas are the bounding boxes that ``signoff run`` reports
-(``sha.area_um2``, ``mdac.area_um2``).
+(``ota.area_um2``, ``sha.area_um2``, ``mdac.area_um2``, ``comp.area_um2``) at
+commit 2199f20. The core grew from 253.4 um to 356.6 um wide with the 3 um
+cascodes of commit 7370538, and each level by the same 103 um.
 
 Converter rows with the drawn levels
 ------------------------------------

@@ -44,6 +44,7 @@ Each note records one failure met while designing adc9, its cause and its fix.
    loop-phase-wrap
    comparator-layout-offset
    floating-node-iterations
+   reference-recovery
    level-metal4-joins
    sha-hold-static-error
    loop-reset-operating-point
