@@ -108,7 +108,7 @@ before the first conversion after VDDA returns
 is absent where the chip allows it.
 
 Figures from ``python3 benches/ref_charge.py`` on the ``adc_dc`` run at tt and
-an input CM of 0.5 V (commit 2199f20 with 10 nF at each pin, 50 sampling
+an input CM of 0.5 V (the circuit of commit 70408b7, 50 sampling
 edges):
 
 .. list-table::
