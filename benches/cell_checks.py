@@ -54,12 +54,14 @@ def commit():
 
 
 def netlists(config=ROOT / "signoff" / "adc.toml"):
-    """Say which OTA netlist the converter's configuration simulates."""
+    """Say which blocks the converter's configuration simulates from their layouts."""
     with open(config, "rb") as handle:
         cells = tomllib.load(handle).get("cell", [])
-    if any(cell.get("name") == "ota" and cell.get("layout") for cell in cells):
-        return "with the drawn OTA core's extracted netlist and the other blocks on their schematics"
-    return "on the schematic"
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    if not drawn:
+        return "on the schematic"
+    names = ", ".join(f"``{name}``" for name in drawn)
+    return f"with the extracted netlists of the drawn blocks ({names}) and the other blocks on their schematics"
 
 
 def missed_rows(output):

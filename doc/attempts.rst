@@ -181,7 +181,10 @@ the 2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
    76.92 dB at tt, 78.65 dB at ss and 69.54 dB at ff (all at 0.5 V). In the
    converter ``sha_cm`` reads 17.4, 7.9 and 14.1 mV at worst at tt, ss and
    ff. The row is met, and this core was taken. The OTA grows from 74,825 to
-   105,190 um2.
+   105,190 um2. ``make crossings`` at commit c487b64, with the levels and
+   comparators drawn: 67.15 dB at ff_hot_low at 0.5 V and 67.82 dB at 2.5 V,
+   73.72 dB or more at the other five crossings. The crossing stays in
+   ``signoff/pending``.
 
 The bias core in N diffusion of attempts 3 and 5 held the ff current to 1.4
 times tt and gave 72.9 dB at ff, but the specification names res_high_po for

@@ -44,11 +44,13 @@ def test_judge_fails_a_row_that_signoff_reports_missed():
     assert judge(LOG, 0, "row mdac_settling, met on the schematic: 33.1 ns\n")[1] == []
 
 
-def test_the_record_names_the_ota_netlist_that_the_configuration_gives(tmp_path):
+def test_the_record_names_the_drawn_blocks_that_the_configuration_gives(tmp_path):
     config = tmp_path / "adc.toml"
     config.write_text('[[cell]]\nname = "ota"\nlayout = "build/gds/ota.gds"\n')
-    assert "extracted" in netlists(config)
+    assert "extracted" in netlists(config) and "``ota``" in netlists(config)
     config.write_text('[[cell]]\nname = "ota"\nlayout = ""\n\n[[cell]]\nname = "comp"\nlayout = "x.gds"\n')
+    assert "(``comp``)" in netlists(config)
+    config.write_text('[[cell]]\nname = "ota"\nlayout = ""\n')
     assert netlists(config) == "on the schematic"
 
 

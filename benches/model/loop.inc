@@ -1,7 +1,8 @@
 * SHA, MDAC and comparators converting three DC levels, for the model's fit
 * The including deck gives the levels x1, x2 and x3 (differential volts).
 
-.option klu
+* KLU is left out here: with the bond wires it took four times the default solver's time at ff
+* (doc/simulation_cost.rst)
 
 * VDDA-level clock at 50% duty, rising edges at 0.2 ns + k * 200 ns
 vclk clk0 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 99.8n 200n)
