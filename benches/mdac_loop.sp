@@ -7,8 +7,9 @@ mdac loop gain, broken at the CMFB output, the OTA input and the OTA output
 * Raise gmin from 1e-12 to 1e-10 S. With the drawn levels the reset
 * configuration's operating point failed to converge after some hold sweeps,
 * and this moves the margins by under 0.1 degree
-* (doc/failures/loop-reset-operating-point.rst).
-.option gmin=1e-10
+* (doc/failures/loop-reset-operating-point.rst). With it KLU finds every
+* operating point again (doc/failures/klu-loop-operating-point.rst).
+.option gmin=1e-10 klu
 
 * supplies and references through their source impedance
 vdda vdda 0 {vdd}

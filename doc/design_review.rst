@@ -5,9 +5,10 @@ The plan of adc9 was reviewed before design work by breaking it with concrete
 cases at the worst corner. This table keeps each finding, its fix and the bench,
 test or run that shows the fault gone. Rows R1 to R10 come from the first review
 of the plan, rows S1 and S2 from a second reading of it, rows V1 to V9 from the
-review of the first landed design, and rows C1 to C5 from the review of the
+review of the first landed design, rows C1 to C5 from the review of the
 changed CM control, which read only the specification and the changed plan
-before the change was built. A run named in the
+before the change was built, and rows W1 to W9 from the review of the landed
+specification. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -373,6 +374,45 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - The CI runs of commits 5b3398d and f5bd68f: 148.9 and 160.4
        CPU-minutes, 24 minutes of wall time on eight cores, the longest deck
        2.6 CPU-minutes (``doc/simulation_cost.rst``).
+   * - W6
+     - Only the OTA core was drawn. The capacitor networks, their switches,
+       the summing nodes and the comparators ran on estimated wire loads,
+       equal on both sides, while drawing the core had shown about 2 mV of
+       hold error per fF of summing-node imbalance.
+     - major
+     - The SHA and the MDAC are drawn as whole levels around the drawn core,
+       their Cs and Cf as unit capacitors in common centroid with dummies and
+       their summing nodes shielded and equal within 0.1 fF, and the
+       comparator as a leaf with its preamp pair in common centroid
+       (``doc/layout.rst``). Each has its own configuration with DRC, LVS,
+       extraction and a row of its own, and the converter's benches simulate
+       the extracted levels and comparators. The MDAC capacitor fault is
+       planted in the level's script and network cell.
+     - ``signoff run`` of ``signoff/sha.toml``, ``mdac.toml`` and
+       ``comp.toml``: ``sha_hold_error`` 0.140, 0.109 and 0.033 mV,
+       ``mdac_gain_error`` 0.043, 0.031 and 0.047% at tt, ss and ff,
+       ``comp_decision_time`` 1.47 to 1.61 ns and the offset sigmas 11.5 and
+       13.0 mV (commit 2199f20). ``signoff run signoff/adc.toml`` at commit
+       d844ab9 with the drawn blocks: every row met but ``wake_no_false_code``
+       (mended by W7's decoupling), and every fault caught, the MDAC
+       capacitor fault included.
+   * - W7
+     - VREFP, VREFN and VCM came from ideal sources through 50 ohm, while the
+       MDAC draws charge from them in every amplify phase, and the datasheet
+       stated no source.
+     - major
+     - The datasheet states a source of at most 10 ohm, decoupling at the
+       package pin with the product at most 0.1 us (10 nF), a bond wire of
+       2 nH and 0.2 ohm and no on-chip decoupling, and every converter bench
+       drives the pins so (``benches/refsource.inc``). With 100 nF the pins
+       recovered too slowly after VDDA returned
+       (``doc/failures/reference-recovery.rst``).
+     - ``signoff run signoff/adc.toml`` at commit d844ab9 (100 nF): ``adc_dc``
+       0, 0 and 1 LSB and ``mdac_settle`` 28.8, 37.1 and 22.4 ns at tt, ss
+       and ff, and one false code in each ``wake``. ``wake`` at tt with 10 nF
+       (commit 70408b7): no false code.
+       ``benches/ref_charge.py`` on ``adc_dc`` at tt: VREFP - VREFN 0.25 to
+       0.28 mV low at the sampling edges.
    * - W9
      - The stretch row ``sha_output_cm_tight`` was missed and not listed,
        the datasheet's hold-error row had a cell too many, and

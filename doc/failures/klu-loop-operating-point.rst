@@ -17,3 +17,10 @@ Fix: the two loop benches use the default solver again. The same run finds
 every operating point directly in 68 CPU-seconds, and ``sha_loop`` at tt and
 ``mdac_loop`` at ss meet their rows at every point (62.6 and 58.3 deg at
 worst). The transient benches keep KLU, which converges there.
+
+With both levels drawn the loop benches raise gmin to 1e-10 S
+(``doc/failures/loop-reset-operating-point.rst``). KLU then finds every
+operating point, and ``signoff sim signoff/adc.toml sha_loop`` and
+``mdac_loop`` at tt, ss and ff gave the same figures in all 30 runs as the
+default solver, in 13.8 and 10.7 CPU-minutes (the circuit of commit 2babbf7).
+Both loop benches take KLU again.
