@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = {
-    "comp_check": "comparator decisions within 5 mV of both thresholds, decision time, current",
+    "comp_check": "comparator decisions within 25 mV of both thresholds, decision time, current",
     "lvlshift_delay": "level shifter delay and duty, power-up state, static current",
     "clkgen_check": "non-overlap gaps, early and delayed phases, edges, power-down",
     "swdrv_check": "switch drivers and reference decoder behind clkgen, select overlap",

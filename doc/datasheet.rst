@@ -476,17 +476,18 @@ Corners and crossings
 The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
 runs each block's shortest bench and the converter's benches once at six
-crossings of these ranges (``doc/crossings.rst``, commit 5b3398d, the circuit
-of this run, extracted OTA). Every row of the specification holds at every
-crossing. The closest are the SHA's output CM after the jump to 2.5 V (28.0 mV
-at ff, -40 C and VDDA 3.6 V), the code error (1 LSB at ff, 105 C and VDDA
-3.0 V, and at an input CM of 2.5 V at ff, -40 C and at ss, -40 C with VDDA
-3.6 V), the CM feed-forward error (23.7 mV at ff, 105 C with high passives)
-and the MDAC's CM loop margin (53.8 deg at ff, -40 C). The MDAC settles in
-35.3 ns at worst, the first code comes 4.05 us after release, the reference
-selects keep 1.69 ns from the residue sampling edge, and the enables keep their
-setup. The OTA's full-scale gain, a row of the project's own, reads 49.9 to
-68.7 dB at five crossings. The model was not run at the crossings.
+crossings of these ranges (``doc/crossings.rst``, commit c487b64, with the
+drawn OTA, levels and comparators extracted). Every row of the specification
+holds at every crossing. The closest are the SHA's output CM after the jump to
+2.5 V (26.98 mV at ss, 105 C), the code error (1 LSB at ff, 105 C and VDDA
+3.0 V at every input CM, and at ss, -40 C with VDDA 3.6 V at an input CM of
+0.5 V), the CM feed-forward error (23.58 mV at ff, 105 C and VDDA 3.0 V) and
+the MDAC's CM loop margin (57.1 deg at ff, -40 C). The MDAC settles in
+33.1 ns at worst, the first code comes 4.05 us after release, the reference
+selects keep 1.85 ns from the residue sampling edge, and the enables keep
+their setup. The OTA's full-scale gain, a row of the project's own, reads
+67.15 dB at ff, 105 C and VDDA 3.0 V and 73.7 dB or more at the other five.
+The model was not run at the crossings.
 
 Curves
 ------
@@ -586,22 +587,18 @@ the drawn sizes, not a layout.
 Limitations
 -----------
 
-- At ff the bias generator gives 1.8 times its tt current. With a full-scale
-  output and an OTA input CM of 0.5 V (the SHA's hold of an input at a CM of
-  2.5 V) the OTA's DC gain is 62.4 dB, short of its 69 dB row, and the SHA's
-  hold error reaches 1.75 mV. The converter then reads 508 and 3 for the
-  levels in the middle of codes 509 and 2, 1 LSB off, at ff and an input CM
-  of 2.5 V.
-- The SHA's output CM stays within the 24 mV of the project's own row but not
-  within the 10 mV stretch aim at tt and ff. With the extracted core the error
-  rises towards the ends of the input CM range, to 22.7 mV at tt and ff.
-- Under mismatch the CM feed-forward error leaves 24 mV in 7 of 40 fixed-seed
-  samples at tt and ff (up to 31.4 mV), and ``doc/sha_cm_mismatch.rst``
-  records the SHA's output CM under mismatch.
-- The CM loop margins are 55.1 deg (MDAC) and 58.8 deg (SHA) at ff, against
-  45 deg, since the CMFB's transconductance was raised for the crossings.
+- At ff, 105 C and VDDA 3.0 V the OTA's full-scale gain is 67.15 dB, short
+  of its 69 dB row, which it meets at tt, ss and ff. At ff the converter
+  reads 3 for the level in the middle of code 2, 1 LSB off, at every input CM.
+- The SHA's output CM stays within the 24 mV of the project's own row but
+  not within the 10 mV stretch aim at ss and ff (12.0 and 12.4 mV).
+- Under mismatch the CM feed-forward error leaves 24 mV in 2 of 40
+  fixed-seed samples at tt and ff (up to 28.1 mV). The SHA's output CM stays
+  within 30 mV in every one of 20 samples at tt and ff
+  (``doc/sha_cm_mismatch.rst``).
 - The noise is an estimate from ``.noise`` and kT/C. The comparators' own noise
   and the latch offset are not in the model.
-- The OTA is the only drawn analog block. The other blocks are simulated from
-  their schematics, and the SHA and MDAC levels carry estimated wiring
-  capacitors.
+- The bias generator, ladder, clock generator, switch drivers, reference
+  decoder and level shifters are simulated from their schematics with no
+  wire load, and the nets between the drawn blocks carry estimated loads
+  (``doc/layout.rst``).
