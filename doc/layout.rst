@@ -588,6 +588,15 @@ cascodes of commit 7370538, and each level by the same 103 um.
 Converter rows with the drawn levels
 ------------------------------------
 
+The table below was run on the OTA core of commit 4121aba, before the
+full-scale gain cascodes. With the core of commit 7370538, the comparators
+drawn and the reference pins through ``benches/refsource.inc``, ``signoff run
+signoff/adc.toml`` at commit d844ab9 gave at tt, ss and ff: ``sha_cm`` 7.66,
+12.01 and 12.39 mV, ``sha_cm_ends`` 6.77, 9.31 and 11.47 mV, the SHA's CM and
+differential margins 64.1 and 66.6 deg at worst, the MDAC's 60.4 and
+69.4 deg, ``mdac_settle`` 28.8, 37.1 and 22.4 ns, and ``adc_dc`` 0, 0 and
+1 LSB (code 3 for 2 at -0.991 V at ff, at every input CM).
+
 Each bench below was run alone with ``signoff sim signoff/adc.toml BENCH
 --corner tt``, before on commit 80dc92d (the schematic levels with their
 estimated wiring around the extracted OTA) and after on commit 4121aba (both
