@@ -120,10 +120,9 @@ transfer:
 
     make setup convert
 
-`make convert` first draws the OTA core and extracts it (`make layout`, a few
-seconds in Magic), so that the conversion runs on the extracted OTA. In a fresh
-clone of commit dbcd654 with an empty HOME the conversion took 3.2 CPU-minutes
-and 3.7 minutes of wall time, with a CI run sharing the machine. While it runs
+`make convert` first draws the OTA core, the comparator and the SHA and
+MDAC levels and extracts them (`make layout`, about a minute in Magic), so
+that the conversion runs on the extracted blocks. While it runs
 it prints the simulated time every microsecond and each code as the sequencer
 gives it, and at the end the CPU and wall time and the codes against the ideal
 transfer. `make setup` adds the time pip takes to install the packages of
@@ -153,13 +152,20 @@ feed-forward error against input CM at ss, tt and ff in `doc/ota_cm_dc.rst`
 (seconds), and `make crossings` runs each block's shortest bench and the
 converter's benches at the crossings of the specification's ranges
 (`signoff/crossings/`) and records them in `doc/crossings.rst`, failures too
-(about 175 CPU-minutes, six runs at a time). `make cm-mismatch` runs
+(about 210 CPU-minutes, six runs at a time). `make cm-mismatch` runs
 `sha_cm_ends` for 20 fixed-seed mismatch samples at tt and ff and records them
-in `doc/sha_cm_mismatch.rst` (about 48 CPU-minutes). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
+in `doc/sha_cm_mismatch.rst` (about 68 CPU-minutes). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
 corner while you design; `signoff/ota.toml` holds the OTA core's own benches
-and rows, its layout checks and its layout fault. `make layout` builds
-`build/gds/ota.gds` and the extracted netlist `build/pex/ota.spice`, and
-`make layout-png` redraws `doc/plots/ota_layout.png` (`doc/layout.rst`).
+and rows, its layout checks and its layout fault, and `signoff/sha.toml`,
+`mdac.toml` and `comp.toml` those of the other drawn blocks. `make layout`
+builds `build/gds/NAME.gds` and the extracted netlist `build/pex/NAME.spice`
+of each drawn block (ota, comp, sha, mdac), and `make layout-png` redraws
+`doc/plots/NAME_layout.png` (`doc/layout.rst`).
+`python3 benches/ref_charge.py build/signoff/adc/spec/adc_dc/tt_vicm_0.5`
+reruns a converter run with the reference pins recorded and prints their
+charge and error (`doc/datasheet.rst`, Reference pins), and
+`python3 benches/run_times.py build/signoff/adc/spec` prints the CPU minutes
+of each bench of a sign-off run.
 
 ## Tools
 
