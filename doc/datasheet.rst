@@ -187,14 +187,14 @@ be asserted in any period, and a conversion cut short gives no code.
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of commit 5b3398d (``.ci/run`` in a fresh clone,
-``signoff run signoff/adc.toml`` with SIGNOFF PASS and ``signoff run
-signoff/ota.toml`` with SIGNOFF OPEN on two rows of the project's own), worst
-over each row's conditions. The Source column says what
-was simulated. Extracted means the whole converter, or the SHA or MDAC level,
-with the extracted netlist of the drawn OTA core and the other blocks from
-their schematics. Model means the real-number model fitted at that corner from
-such runs.
+Every figure is from the CI run of commit 2dff525 (``.ci/run`` in a fresh clone,
+``signoff run`` with SIGNOFF PASS for ``signoff/adc.toml``, ``sha.toml``,
+``mdac.toml`` and ``comp.toml``, and SIGNOFF OPEN for ``signoff/ota.toml`` on
+one row of the project's own), worst over each row's conditions. The Source
+column says what was simulated. Extracted means the whole converter, a level
+or a block with the extracted netlists of the drawn OTA core, SHA and MDAC
+levels and comparators, and the other blocks from their schematics. Model
+means the real-number model fitted at that corner from such runs.
 
 .. list-table::
    :header-rows: 1
@@ -215,140 +215,154 @@ such runs.
      - extracted
    * - SNDR
      - 100.2 kHz, -0.5 dBFS, 4096 samples
-     - 55.15 dB
-     - 55.24 dB
-     - 54.63 dB
+     - 54.90 dB
+     - 54.60 dB
+     - 54.41 dB
      - 49 dB
      - model
    * - ENOB
      - as SNDR
-     - 8.87 bit
-     - 8.88 bit
+     - 8.83 bit
      - 8.78 bit
+     - 8.75 bit
      -
      - model
    * - DNL, INL
      - ramp of 16,384 conversions
-     - 0.18, 0.21 LSB
-     - 0.15, 0.18 LSB
-     - 0.31, 0.40 LSB
+     - 0.25, 0.32 LSB
+     - 0.34, 0.40 LSB
+     - 0.41, 0.45 LSB
      -
      - model
    * - DNL under mismatch
      - 10 fixed-seed samples at tt
-     - 0.15 to 0.25 LSB
+     - 0.18 to 0.34 LSB
      -
      -
      - 0.5 LSB (stretch)
      - model
    * - Model against transistors
      - ten DC levels, four within 5 mV of +-Vref/4
-     - 0 LSB
-     - 0 LSB
+     - 1 LSB
+     - 1 LSB
      - 1 LSB
      - 1 LSB
      - model, extracted
    * - Input-referred noise
      - estimate, see Noise
-     - 285 uV
-     - 240 uV
-     - 336 uV
+     - 299 uV
+     - 249 uV
+     - 355 uV
      -
      - model
    * - SHA output CM error, every hold of back-to-back conversions
      - ADC input CM 0.5 to 2.5 V, 125 mV steps and a 0.5 to 2.5 V jump
-     - 22.7 mV
-     - 5.2 mV
-     - 22.7 mV
+     - 7.7 mV
+     - 12.0 mV
+     - 12.4 mV
      - 30 mV (24 mV own row)
      - extracted
    * - Reference select edge to the SHA's residue sampling edge
      - every amplify phase of a conversion
-     - 2.34 ns
-     - 2.48 ns
-     - 2.32 ns
+     - 2.57 ns
+     - 2.69 ns
+     - 2.52 ns
      - 1 ns (own row)
      - extracted
    * - Comparators' kick on the SHA output CM
      - from the CLK rise to the MDAC's sampling edge
-     - 0.69 mV
-     - 0.74 mV
-     - 0.85 mV
+     - 0.52 mV
+     - 0.51 mV
+     - 0.84 mV
      - 1.36 mV (own row)
      - extracted
    * - SHA hold error at the MDAC's sampling edge
-     - 0.95 V input, 45% hold
-     - 1.28 mV
+     - 0.95 V input at input CM 2.5 V, 45% hold, against the hold settled
+     - 0.140 mV
+     - 0.110 mV
+     - 0.033 mV
+     - 1 mV (own row)
+     - extracted level
+   * - SHA held output against the sampled input
+     - every hold of ``sha_cm``
      - 1.21 mV
-     - 1.75 mV
-     - 1 mV (budget)
+     - 1.09 mV
+     - 1.00 mV
+     - reported
      - extracted
    * - MDAC settling to 1 mV
      - 2 V differential input step
-     - 28.0 ns
-     - 40.5 ns
-     - 22.2 ns
+     - 28.8 ns
+     - 37.1 ns
+     - 22.4 ns
      - 70 ns
      - extracted
+   * - MDAC closed-loop gain error
+     - residues of +-0.24 V, loaded by the SHA
+     - 0.043%
+     - 0.031%
+     - 0.047%
+     - 0.1% (own row)
+     - extracted level
    * - CM loop phase margin, lower of two breaks
      - SHA, hold and reset
-     - 62.5 deg
-     - 62.9 deg
-     - 58.8 deg
+     - 64.1 deg
+     - 63.6 deg
+     - 64.1 deg
      - 45 deg
      - extracted
    * - CM loop phase margin, lower of two breaks
      - MDAC, amplify and reset
-     - 58.8 deg
-     - 58.8 deg
-     - 55.1 deg
+     - 61.4 deg
+     - 60.4 deg
+     - 61.4 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - SHA, hold
-     - 75.9 deg
-     - 77.5 deg
-     - 75.4 deg
+     - 66.7 deg
+     - 67.5 deg
+     - 66.6 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - MDAC, amplify
-     - 77.3 deg
-     - 78.5 deg
-     - 76.6 deg
+     - 69.9 deg
+     - 70.9 deg
+     - 69.4 deg
      - 45 deg
      - extracted
    * - OTA DC gain in hold, outputs at rest
      - OTA input CM 0.5 to 2.5 V
-     - 78.2 dB
+     - 79.0 dB
      - 79.9 dB
-     - 73.2 dB
+     - 75.6 dB
      - 69 dB (own row)
      - extracted core
    * - OTA DC gain in hold, outputs at 1.0 and 2.0 V
      - OTA input CM 0.5 to 2.5 V
-     - 70.1 dB
-     - 73.7 dB
-     - 62.4 dB
-     - 69 dB (own row, not met)
+     - 76.9 dB
+     - 78.7 dB
+     - 69.5 dB
+     - 69 dB (own row)
      - extracted core
    * - CM feed-forward error in hold, DC
      - OTA input CM 0.5 to 2.5 V
-     - 9.3 mV
-     - 4.2 mV
-     - 14.1 mV
+     - 7.1 mV
+     - 6.5 mV
+     - 8.2 mV
      - 24 mV (own row)
      - extracted core
    * - CM feed-forward error, 20 fixed-seed samples
      - OTA input CM 0.5 to 2.5 V
-     - 6.8 to 28.4 mV
+     - 6.6 to 28.1 mV
      -
-     - 6.9 to 31.4 mV
+     - 6.8 to 28.0 mV
      - 24 mV (own row, not met)
      - extracted core
    * - OTA offset sigma, 30 samples
      - OTA input CM 0.5 / 1.5 / 2.5 V
-     - 2.28 / 1.52 / 1.72 mV
+     - 1.80 / 1.58 / 2.05 mV
      -
      -
      - 3 mV
@@ -376,7 +390,7 @@ such runs.
      - extracted
    * - Supply power at 500 kS/s
      - analog core and logic buffers
-     - 7.89 mW
+     - 7.92 mW
      -
      -
      - 14 mW
@@ -390,9 +404,9 @@ such runs.
      - flow
    * - VDDA current in power-down
      - CLK running
-     - 10.0 uA
-     - 8.3 uA
      - 12.5 uA
+     - 10.3 uA
+     - 15.7 uA
      - reported
      - extracted
    * - VDDA current in power-down
@@ -402,13 +416,28 @@ such runs.
      - 0.066 uA
      - reported
      - extracted
-   * - Area of the drawn OTA core
-     - bounding box, one OTA
-     - 74,825 um2
+   * - Comparator decision time
+     - small overdrive
+     - 1.47 ns
+     - 1.54 ns
+     - 1.61 ns
+     - 2 ns (own row)
+     - extracted
+   * - Comparator offset sigma, 30 samples
+     - high and low comparator
+     - 11.5, 13.0 mV
+     -
+     -
+     - 30 mV (own row)
+     - extracted
+   * - Area of the drawn blocks
+     - bounding boxes (Layout)
+     - OTA 105,190 um2, SHA 141,555 um2, MDAC 168,585 um2, comparator 18,712 um2
      -
      -
      - reported
      - layout
+
 
 The supply power counts the analog core, the level shifters and the logic
 output buffers on transistors. The sequencer runs as RTL in those benches, and
@@ -445,30 +474,31 @@ adds a sample of that noise to every hold and every residue.
      - ss
      - ff
    * - SHA hold, ``.noise``
-     - 158 uV
-     - 128 uV
-     - 194 uV
+     - 173 uV
+     - 139 uV
+     - 213 uV
    * - SHA hold with kT/C
-     - 204 uV
-     - 171 uV
-     - 242 uV
+     - 216 uV
+     - 179 uV
+     - 258 uV
    * - MDAC residue, ``.noise``
-     - 210 uV
-     - 171 uV
-     - 253 uV
+     - 221 uV
+     - 179 uV
+     - 268 uV
    * - MDAC residue with kT/C
-     - 278 uV
-     - 234 uV
-     - 325 uV
-   * - Input-referred
-     - 285 uV
+     - 286 uV
      - 240 uV
-     - 336 uV
+     - 337 uV
+   * - Input-referred
+     - 299 uV
+     - 249 uV
+     - 355 uV
 
 The input-referred figure is sigma_s^2 * 4/3 + sigma_m^2 / 3 under the root,
 with sigma_s the SHA's and sigma_m the MDAC's noise, because each later hold
 and residue is divided by a further gain of two. At ff it is above the
-300 uV that the plan budgeted, and the SNDR is still 54.6 dB.
+300 uV that the plan budgeted, and the SNDR is still 54.4 dB. The figures are
+from the CI run of commit 2dff525, with the drawn levels' wiring on the OTAs.
 
 Corners and crossings
 ---------------------
@@ -493,7 +523,7 @@ Curves
 ------
 
 The plots are generated by ``doc/plots/make_plots.py`` from the sign-off
-folder of the CI run of commit 5b3398d.
+folder of the CI run of commit 2dff525.
 
 .. image:: plots/sha_output_cm.png
 

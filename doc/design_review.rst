@@ -332,26 +332,30 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        devices to 4 by 1 um (``doc/failures/comparator-kick.rst``). A
        detector sized for matching held the samples but slowed the first
        hold after a CM jump past the specification's 30 mV, so it was not
-       taken (``doc/attempts.rst``).
+       taken (``doc/attempts.rst``). Drawing the levels took the summing
+       nodes' and reset couplings' estimates out of the CM path (W6).
      - ``latch_edge`` and its row ``comp_kick`` (half the 2.72 mV read at ff
-       before): 0.69, 0.74 and 0.85 mV at tt, ss and ff (commit 4249799).
-       ``sha_output_cm_margin`` (24 mV) met: 22.7 mV at worst at ff (commit
-       8660df0). ``cm_feedforward_error_mismatch`` and the ``make
-       cm-mismatch`` record (``doc/sha_cm_mismatch.rst``) stand in
-       ``signoff/pending``.
+       before): 0.52, 0.51 and 0.84 mV at tt, ss and ff, and
+       ``sha_output_cm_margin`` (24 mV): 7.66, 11.99 and 12.39 mV (the CI
+       run of commit 2dff525). ``make
+       cm-mismatch`` at commit c487b64: every one of 40 samples within 30 mV,
+       22.47 mV at worst (``doc/sha_cm_mismatch.rst``).
+       ``cm_feedforward_error_mismatch`` stands in ``signoff/pending``: 2 of
+       40 samples over 24 mV, up to 28.08 mV (commit 7370538).
    * - W3
      - At ff, 105 C, VDDA 3.0 V and an OTA input CM of 0.5 V the full-scale
        gain is 49.9 dB; no bench converted closer to full scale than
        +-0.95 V.
      - major
      - ``ota_dc_gain_full_scale`` gates at tt, ss and ff, and ``adc_dc``
-       converts +0.9893 and -0.9912 V, the middles of codes 509 and 2. A core
-       with 3 um PMOS cascodes and an N-diffusion bias reached 72.98 dB at ff
-       but was not taken (see W2).
-     - ``ota_gain`` in ``signoff/ota.toml``: 62.4 dB at ff with the landed
-       core, in ``signoff/pending`` with its attempts. ``adc_dc`` in the CI
-       run of commit 5b3398d: codes 509 and 2 at every corner and input CM
-       but ff at 2.5 V, where it reads 508 and 3 (1 LSB, the limit).
+       converts +0.9893 and -0.9912 V, the middles of codes 509 and 2. The
+       PMOS cascodes are 600 by 3 um and the NMOS cascodes 480 by 3 um, on
+       the res_high_po bias (``doc/failures/ff-full-scale-gain.rst``).
+     - ``ota_gain`` in ``signoff/ota.toml`` at commit 7370538: 76.92, 78.65
+       and 69.54 dB at tt, ss and ff. ``make crossings`` at commit c487b64:
+       67.15 dB at ff_hot_low, in ``signoff/pending``. ``adc_dc`` in the CI
+       run of commit 2dff525: codes 509 and 2 at tt and ss at every input CM,
+       509 and 3 at ff (1 LSB, the limit).
    * - W4
      - The crossings ran one short bench per block, never the converter's
        benches.
@@ -359,11 +363,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``make crossings`` also runs ``sha_cm_ends``, ``sha_loop``,
        ``mdac_loop``, ``mdac_settle``, ``latch_edge``, ``adc_dc`` and
        ``wake`` at the six crossings, nominal only.
-     - ``make crossings`` at commit 5b3398d (``doc/crossings.rst``): every
-       row met at the six crossings but ``ota_dc_gain_full_scale`` (49.9 to
-       68.7 dB at five of them, listed in ``signoff/pending``). At
-       ss_passive_low the CM loop margins are 58.4 degrees (SHA) and 55.6
-       degrees (MDAC) at worst.
+     - ``make crossings`` at commit c487b64 with the drawn blocks
+       (``doc/crossings.rst``): every row met at the six crossings but
+       ``ota_dc_gain_full_scale`` at ff_hot_low (67.15 dB, listed in
+       ``signoff/pending``). At ss_passive_low the CM loop margins are 61.9
+       degrees (SHA) and 58.1 degrees (MDAC) at worst.
    * - W5
      - A fresh-clone CI took 230 CPU-minutes, past a 2-core machine's 120
        minutes.
@@ -371,9 +375,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``sha_cm`` steps 125 mV within each point's window, the comparator
        sweep of the model bench 5 mV, the loop benches save only what they
        measure, and ``wake`` runs 12.9 us (``doc/simulation_cost.rst``).
-     - The CI runs of commits 5b3398d and f5bd68f: 148.9 and 160.4
-       CPU-minutes, 24 minutes of wall time on eight cores, the longest deck
-       2.6 CPU-minutes (``doc/simulation_cost.rst``).
+     - The CI run of commit 2dff525, with every drawn block and the
+       reference source: 167.1 CPU-minutes and 27.9 minutes of wall time on
+       eight cores, the longest simulation 3.6 CPU-minutes
+       (``doc/simulation_cost.rst``).
    * - W6
      - Only the OTA core was drawn. The capacitor networks, their switches,
        the summing nodes and the comparators ran on estimated wire loads,
@@ -392,10 +397,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``comp.toml``: ``sha_hold_error`` 0.140, 0.109 and 0.033 mV,
        ``mdac_gain_error`` 0.043, 0.031 and 0.047% at tt, ss and ff,
        ``comp_decision_time`` 1.47 to 1.61 ns and the offset sigmas 11.5 and
-       13.0 mV (commit 2199f20). ``signoff run signoff/adc.toml`` at commit
-       d844ab9 with the drawn blocks: every row met but ``wake_no_false_code``
-       (mended by W7's decoupling), and every fault caught, the MDAC
-       capacitor fault included.
+       13.0 mV (commit 2199f20, and the same in the CI run of commit 2dff525).
+       The CI run of commit 2dff525: every row of ``signoff/adc.toml`` met
+       with the drawn blocks, and every fault caught, the MDAC capacitor
+       fault included.
    * - W7
      - VREFP, VREFN and VCM came from ideal sources through 50 ohm, while the
        MDAC draws charge from them in every amplify phase, and the datasheet
@@ -407,10 +412,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        drives the pins so (``benches/refsource.inc``). With 100 nF the pins
        recovered too slowly after VDDA returned
        (``doc/failures/reference-recovery.rst``).
-     - ``signoff run signoff/adc.toml`` at commit d844ab9 (100 nF): ``adc_dc``
-       0, 0 and 1 LSB and ``mdac_settle`` 28.8, 37.1 and 22.4 ns at tt, ss
-       and ff, and one false code in each ``wake``. ``wake`` at tt with 10 nF
-       (commit 70408b7): no false code.
+     - The CI run of commit 2dff525 (10 nF): ``adc_dc`` 0, 0 and 1 LSB,
+       ``mdac_settle`` 28.8, 37.1 and 22.4 ns and no false code in ``wake``
+       at tt, ss and ff. With 100 nF (``signoff run`` at commit d844ab9)
+       ``wake`` gave one false code at each corner.
        ``benches/ref_charge.py`` on ``adc_dc`` at tt: VREFP - VREFN 0.25 to
        0.28 mV low at the sampling edges.
    * - W9

@@ -705,3 +705,141 @@ and a few of build and tests, inside CI's 120. A second fresh-clone run, of
 commit f5bd68f (the same circuits and benches) alone on the machine, took
 160.4 CPU-minutes (9,528.2 s user and 98.6 s system) and 24.0 minutes of wall
 time, so the spread between runs is about 8%; about 80 minutes on two cores.
+
+With the drawn levels, the comparators and the reference source
+---------------------------------------------------------------
+
+Drawing the SHA and MDAC levels and the comparators, and driving the
+reference pins through ``benches/refsource.inc``, changed the decks that every
+converter bench simulates. Each variant below is a copy of the ``sha_cm_ends``
+deck at tt (commit 2199f20, 100 nF at the pins) run with ``ngspice -b``
+without the sign-off's ``.spiceinit``, five at a time beside the crossings
+run. CPU time is user time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Accepted, rejected timepoints
+     - CPU (s)
+   * - drawn levels and comparators, reference source
+     - 10,669, 2,781
+     - 63.0
+   * - drawn levels and comparators, ideal references through 50 ohm
+     - 8,143, 1,871
+     - 53.4
+   * - schematic levels, drawn comparators, ideal references
+     - 8,272, 1,849
+     - 53.3
+   * - schematic levels and comparators, ideal references
+     - 8,193, 1,787
+     - 52.5
+   * - drawn levels, schematic comparators, reference source
+     - 10,966, 2,944
+     - 65.0
+
+The drawn blocks cost no more than their schematics, while the bond wires add
+about 30% of the timepoints and 19% of the time. Damping the wires with
+10 ohm instead of 30 ohm took ``adc_dc`` at tt and vicm 0.5 V from 156 to
+146 CPU-seconds and left ``sha_cm`` at vicm 1.5 V at 131 s, with the same
+figures, so the 30 ohm were kept. ``.option itl4=30`` changed nothing, and
+``trtol=10`` saved 13% of ``sha_cm`` but moved ``vocm_err_mv`` from 5.53 to
+5.81 mV, so neither was taken. A ``sha_cm`` run at vicm 1.5 V takes 21,279
+accepted and 5,504 rejected timepoints, 4.0 Newton iterations each, and 69% of
+its time in device load.
+
+Two solver settings were changed:
+
+- The model's block deck (``benches/model/loop.inc``) took 468 CPU-seconds at
+  ff with KLU and the reference source, 108 s on the default solver and 61 s
+  with KLU and ideal references. At tt it takes 70 s with KLU and 97 s
+  without. The deck now uses the default solver, because the ff run alone
+  came near the 10 CPU-minutes that a simulation may take.
+- The loop benches use KLU again with gmin at 1e-10 S
+  (``doc/failures/klu-loop-operating-point.rst``). ``sha_loop`` and
+  ``mdac_loop`` at tt, ss and ff gave the same figures in all 30 runs and
+  took 13.8 and 10.7 CPU-minutes, four runs at a time. A scratch deck of
+  three sweep points took 16.2 CPU-seconds with KLU and 21.7 without.
+
+The CI run of commit 2dff525 (``.ci/run`` in a fresh clone, empty HOME, eight
+cores, alone on the machine) took 167.1 CPU-minutes (9,920.9 s user and
+105.6 s system) and 27.9 minutes of wall time, with every drawn block
+extracted and the reference pins on their source. The table reads each run's
+time from its folder with ``python3 benches/run_times.py
+build/signoff/NAME/spec`` (the time from a run's command file to its log's
+last write, which for one-thread runs sharing eight cores is close to its CPU
+time). The runs add up to 165.2 minutes, and the other faults, the layout
+checks, the build and the tests take the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``adc``: ``sha_cm``
+     - 15
+     - 37.1
+     - 3.1
+   * - ``adc``: ``model``
+     - 13
+     - 22.3
+     - 1.8
+   * - ``adc``: ``agree``
+     - 3
+     - 20.4
+     - 6.9 (one command: block runs and two transients)
+   * - ``adc``: ``adc_dc``
+     - 9
+     - 19.8
+     - 2.3
+   * - ``adc``: ``sha_loop``
+     - 15
+     - 13.4
+     - 1.2
+   * - ``adc``: ``mdac_loop``
+     - 15
+     - 10.2
+     - 1.0
+   * - ``adc``: ``wake``
+     - 3
+     - 6.9
+     - 2.4
+   * - ``adc``: ``sha_cm_ends``
+     - 3
+     - 3.0
+     - 1.0
+   * - ``adc``: ``power``, ``flow``, ``mdac_settle``, ``latch_edge``, ``pd``,
+       ``bias_start``, ``logic``
+     - 15
+     - 6.8
+     - 1.9
+   * - ``adc`` faults: MDAC capacitor, detector (the reference decoder's and
+       the logic fault's runs are not in the folder count)
+     - 8
+     - 13.7
+     - 3.6
+   * - ``ota``: ``ota_cm_dc``, ``ota_offset``, ``ota_gain``
+     - 142
+     - 6.6
+     - 0.1
+   * - ``sha``: ``sha_hold``
+     - 3
+     - 2.4
+     - 0.9
+   * - ``comp``: ``comp_offset``
+     - 33
+     - 1.9
+     - 0.1
+   * - ``mdac``: ``mdac_gain``
+     - 3
+     - 0.6
+     - 0.2
+
+Against the run of commit 5b3398d, ``sha_cm`` grew from 28.6 to 37.1
+CPU-minutes and ``model`` from 15.6 to 22.3, mostly from the bond wires'
+timepoints and the model's block deck on the default solver, while ``agree``
+fell from 21.7 to 20.4 and the loop benches from 28.9 to 23.6. No single
+simulation took more than 3.6 CPU-minutes. On a 2-core machine the whole run
+would take about 84 minutes, inside CI's 120.

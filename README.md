@@ -34,53 +34,58 @@ design failure met.
 
 ## Results
 
-Figures from the CI run of commit 5b3398d (`.ci/run` in a fresh clone, 24
-minutes on eight cores, 149 CPU-minutes), in which `signoff run` gave SIGNOFF
-PASS for `signoff/adc.toml` and SIGNOFF OPEN for `signoff/ota.toml`, whose
-two open rows stand in `signoff/pending`. The SHA and the MDAC use the drawn
-OTA core's extracted netlist (`doc/layout.rst`), the other blocks their
-schematics, and the bias generator sets its own current. Model rows come from
-the real-number model fitted at each corner from block runs with the extracted
-OTA (`doc/model.rst`), and the flow rows from the sequencer's routed layout
+Figures from the CI run of commit 2dff525 (`.ci/run` in a fresh clone, 28
+minutes on eight cores, 167 CPU-minutes), in which `signoff run` gave SIGNOFF
+PASS for `signoff/adc.toml`, `sha.toml`, `mdac.toml` and `comp.toml` and
+SIGNOFF OPEN for `signoff/ota.toml`, whose open row stands in
+`signoff/pending`. The OTA core, the SHA and MDAC levels and the comparators
+are drawn, and the converter's benches simulate their extracted netlists
+(`doc/layout.rst`), the other blocks their schematics; the reference pins are
+driven through the source that the datasheet states. Model rows come from the
+real-number model fitted at each corner from block runs on the same netlists
+(`doc/model.rst`), and the flow rows from the sequencer's routed layout
 (`doc/flow.rst`). Worst over the corners tt, ss and ff and over each row's `at`
-points. The OTA's own rows and the layout checks come from
-`signoff run signoff/ota.toml` in the same run. `doc/datasheet.rst` gives the
-figures as a user guide.
+points. `doc/datasheet.rst` gives the figures as a user guide.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 22.7 mV | 22.7 | 5.2 | 22.7 | met, extracted |
-| sha_output_cm_margin (own row) | ≤ 24 mV | 22.7 mV | 22.7 | 5.2 | 22.7 | met, extracted |
-| sha_output_cm_ends (own row) | ≤ 30 mV | 22.7 mV | 22.7 | 5.0 | 22.6 | met, extracted |
-| sha_cm_loop_pm | ≥ 45° | 58.8° | 62.5 | 62.9 | 58.8 | met, extracted |
-| sha_dm_loop_pm | ≥ 45° | 75.4° | 75.9 | 77.5 | 75.4 | met, extracted |
-| mdac_cm_loop_pm | ≥ 45° | 55.1° | 58.8 | 58.8 | 55.1 | met, extracted |
-| mdac_dm_loop_pm | ≥ 45° | 76.6° | 77.3 | 78.5 | 76.6 | met, extracted |
-| mdac_settling | ≤ 70 ns | 40.5 ns | 28.0 | 40.5 | 22.2 | met, extracted |
-| select_margin (own row) | ≥ 1 ns | 2.32 ns | 2.34 | 2.48 | 2.32 | met, extracted |
-| comp_kick (own row) | ≤ 1.36 mV | 0.85 mV | 0.69 | 0.74 | 0.85 | met, extracted |
+| sha_output_cm | ≤ 30 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted |
+| sha_output_cm_margin (own row) | ≤ 24 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted |
+| sha_output_cm_ends (own row) | ≤ 30 mV | 11.5 mV | 6.8 | 9.3 | 11.5 | met, extracted |
+| sha_cm_loop_pm | ≥ 45° | 63.6° | 64.1 | 63.6 | 64.1 | met, extracted |
+| sha_dm_loop_pm | ≥ 45° | 66.6° | 66.7 | 67.5 | 66.6 | met, extracted |
+| mdac_cm_loop_pm | ≥ 45° | 60.4° | 61.4 | 60.4 | 61.4 | met, extracted |
+| mdac_dm_loop_pm | ≥ 45° | 69.4° | 69.9 | 70.9 | 69.4 | met, extracted |
+| mdac_settling | ≤ 70 ns | 37.1 ns | 28.8 | 37.1 | 22.4 | met, extracted |
+| select_margin (own row) | ≥ 1 ns | 2.52 ns | 2.57 | 2.69 | 2.52 | met, extracted |
+| comp_kick (own row) | ≤ 1.36 mV | 0.84 mV | 0.52 | 0.51 | 0.84 | met, extracted |
 | convert_typical | ≤ 1 LSB | 0 LSB | 0 | | | met, extracted |
 | convert_corners | ≤ 1 LSB | 1 LSB | 0 | 0 | 1 | met, extracted |
 | bias_startup | ≤ 1.5 µs | 0.60 µs | 0.54 | 0.60 | 0.46 | met, schematic (bias) |
 | wake_first_code | ≤ 5 µs | 4.05 µs | 4.05 | 4.05 | 4.05 | met, extracted |
 | wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met, extracted |
-| supply_power | ≤ 14 mW | 7.89 mW | 7.89 | | | met, extracted |
-| powerdown_current | reported | 12.5 µA | 10.0 | 8.3 | 12.5 | stretch, extracted |
-| sha_output_cm_tight | ≤ 10 mV | 22.7 mV | 22.7 | 5.2 | 22.7 | stretch, missed |
+| supply_power | ≤ 14 mW | 7.92 mW | 7.92 | | | met, extracted |
+| powerdown_current | reported | 15.7 µA | 12.5 | 10.3 | 15.7 | stretch, extracted |
+| sha_output_cm_tight | ≤ 10 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | stretch, missed at ss and ff |
 | logic_reset | 0 outputs | 0 | 0 | | | met, RTL |
 | logic_bench | 0 failures | 0 | 0 | | | met, RTL around the model |
-| model_sndr | ≥ 49 dB | 54.63 dB | 55.15 | 55.24 | 54.63 | met, model |
-| model_agreement | ≤ 1 LSB | 1 LSB | 0 | 0 | 1 | met, model and extracted |
-| model_dnl_mismatch | ≤ 0.5 LSB | 0.25 LSB | 0.25 | | | stretch, model, 10 samples |
+| model_sndr | ≥ 49 dB | 54.41 dB | 54.90 | 54.60 | 54.41 | met, model |
+| model_agreement | ≤ 1 LSB | 1 LSB | 1 | 1 | 1 | met, model and extracted |
+| model_dnl_mismatch | ≤ 0.5 LSB | 0.34 LSB | 0.34 | | | stretch, model, 10 samples |
 | flow_routed | 0 violations | 0 | | | | met, flow |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.22, 0.633 ns | | | | met, flow |
 | flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.38, 0.155 ns | | | | met, flow |
-| ota_offset_sigma | ≤ 3 mV | 2.28 mV | 2.28 | | | met, extracted (vicm 0.5 V; 1.52 and 1.72 mV at 1.5 and 2.5 V) |
-| ota_dc_gain (own row) | ≥ 69 dB | 73.2 dB | 78.2 | 79.9 | 73.2 | met, extracted |
-| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 62.4 dB | 70.1 | 73.7 | 62.4 | missed at ff, pending |
-| cm_feedforward_error (own row) | ≤ 24 mV | 14.1 mV | 9.3 | 4.2 | 14.1 | met, extracted |
-| cm_feedforward_error_mismatch (own row) | ≤ 24 mV, 20 samples | 31.4 mV | 28.4 | | 31.4 | missed at tt and ff, pending |
-| core_area | reported | 74,825 µm² | | | | stretch, drawn core |
+| ota_offset_sigma | ≤ 3 mV | 2.05 mV | 2.05 | | | met, extracted (vicm 2.5 V; 1.80 and 1.58 mV at 0.5 and 1.5 V) |
+| ota_dc_gain (own row) | ≥ 69 dB | 75.6 dB | 79.0 | 79.9 | 75.6 | met, extracted |
+| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 69.5 dB | 76.9 | 78.7 | 69.5 | met, extracted |
+| cm_feedforward_error (own row) | ≤ 24 mV | 8.2 mV | 7.1 | 6.5 | 8.2 | met, extracted |
+| cm_feedforward_error_mismatch (own row) | ≤ 24 mV, 20 samples | 28.1 mV | 28.1 | | 28.0 | missed at tt and ff, pending |
+| core_area | reported | 105,190 µm² | | | | stretch, drawn core |
+| sha_hold_error (sha.toml) | ≤ 1 mV | 0.140 mV | 0.140 | 0.110 | 0.033 | met, extracted level |
+| mdac_gain_error (mdac.toml) | ≤ 0.1% | 0.047% | 0.043 | 0.031 | 0.047 | met, extracted level |
+| comp_decision_time (comp.toml) | ≤ 2 ns | 1.61 ns | 1.47 | 1.54 | 1.61 | met, extracted |
+| comp_offset_sigma_high, _low (comp.toml) | ≤ 30 mV | 13.0 mV | 11.5, 13.0 | | | met, extracted, 30 samples |
+| sha_area, mdac_area, comp area | reported | 141,555, 168,585, 18,712 µm² | | | | stretch, drawn |
 
 Supply power counts the analog core, the level shifters and the logic output
 buffers on transistors. The sequencer itself runs as RTL there, and its routed
@@ -95,13 +100,12 @@ specification's ranges (`make crossings`), and `doc/sha_cm_mismatch.rst` the
 SHA output CM with fixed-seed mismatch (`make cm-mismatch`).
 
 The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
-to 1, and take steps of at most 5 ns between clock edges. The extracted OTA
-joins each device's parallel fingers into one transistor with a multiplier, so
-it simulates 76 transistors (the schematic's 72 and four groups of shorted
-dummies), not 448. An `adc_dc` run takes about 2.5 CPU-minutes with the
-extracted OTA. The longest deck of the sign-off takes 2.6 CPU-minutes, and
-the agree command, which makes its block runs and two transients one after
-the other, 7.4.
+to 1, and take steps of at most 5 ns between clock edges. The extracted blocks
+join each device's parallel fingers into one transistor with a multiplier
+(the OTA simulates 76 transistors, not 448). An `adc_dc` run takes about 2.3
+CPU-minutes. The longest deck of the sign-off takes 3.6 CPU-minutes (the
+model bench at ff under the MDAC capacitor fault), and the agree command,
+which makes its block runs and two transients one after the other, 6.9.
 `doc/simulation_cost.rst` has the profile and the CPU time of each bench.
 
 ## Sign-off
