@@ -168,9 +168,9 @@ The comparators decide at every rising edge on the value that the SHA holds,
 and the sequencer adds the nine decisions. The MDAC's reference decoder holds
 each decision from the comparators' latch edge until the amplify phase ends,
 because the comparators reset at the falling edge while the SHA still samples
-the residue. No reference select then moves within 2.3 ns of the SHA's
-residue sampling edge at any corner, or within 1.6 ns at the crossings
-(``latch_edge``). The code of a conversion appears on
+the residue. No reference select then moves within 2.5 ns of the SHA's
+residue sampling edge at any corner (CI run of commit 2dff525), or within
+1.8 ns at the crossings (``latch_edge``, ``make crossings`` at c487b64). The code of a conversion appears on
 D at the rising edge that starts period 0 of the next one, 1.9 us after its
 input was sampled, and VALID is high for that one period. Conversions follow
 one another without a gap, so you read D on the falling edge of CLK while VALID
@@ -178,7 +178,8 @@ is high.
 
 PD is asynchronous and active high. In power-down the bias is off, every
 switch is open, D is zero and VALID is low. After PD falls, the bias generator
-starts from zero and raises BIASOK at 90% of its core current, within 0.60 us.
+starts from zero and raises BIASOK at 90% of its core current, within 0.77 us (ss, CI run of
+commit 2dff525).
 The sequencer waits for ten clock periods after the release and for BIASOK to
 have been high for two, then converts, so the first VALID comes 4.05 us after
 the release. With VDDA absent BIASOK stays low and no VALID is given. PD may
