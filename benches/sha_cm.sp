@@ -1,4 +1,4 @@
-sha output common mode in back-to-back conversions stepping the input common mode
+sha output common mode in back-to-back conversions stepping the input common mode and sign
 .param vicm=1.5
 .include levels/sha.spice
 .include levels/mdac.spice
@@ -15,16 +15,15 @@ set wr_vecnames
 op
 let centre = v(center)
 
-* List the levels within 0.25 V of the point in 125 mV steps, inside 0.5 to
-* 2.5 V, so that the five points together cover the range on a 125 mV grid.
-* The list runs towards the nearer end of the range, and a point at either end
-* adds a jump to the other end and back, as a multiplexed input makes.
-let levels = vector(7)
+* List the levels from 0.25 V below the point to 0.125 V above it in 125 mV
+* steps, inside 0.5 to 2.5 V, so that the five points together cover the range
+* on a 125 mV grid once. The list runs towards the nearer end of the range.
+let levels = vector(4)
 let n = 0
 let k = 0
-while k lt 5
+while k lt 4
   if centre lt 1.5
-    let x = centre + 0.25 - 0.125 * k
+    let x = centre + 0.125 - 0.125 * k
   else
     let x = centre - 0.25 + 0.125 * k
   end
@@ -34,31 +33,63 @@ while k lt 5
   end
   let k = k + 1
 end
+
+* Convert each level twice, at +0.985 V and then -0.985 V differential. A point
+* at either end adds the jumps to the other end and back that a multiplexed
+* input makes, with both signs on each side of the jump.
+let full = 0.985
+let cms = vector(12)
+let diffs = vector(12)
+let m = 0
+let k = 0
+while k lt n
+  let cms[m] = levels[k]
+  let diffs[m] = full
+  let cms[m + 1] = levels[k]
+  let diffs[m + 1] = -full
+  let m = m + 2
+  let k = k + 1
+end
 if centre lt 0.5001 or centre gt 2.4999
-  let levels[n] = 3 - centre
-  let levels[n + 1] = centre
-  let n = n + 2
+  let cms[m] = 3 - centre
+  let diffs[m] = full
+  let cms[m + 1] = centre
+  let diffs[m + 1] = -full
+  let cms[m + 2] = 3 - centre
+  let diffs[m + 2] = -full
+  let cms[m + 3] = centre
+  let diffs[m + 3] = full
+  let m = m + 4
 end
 
-* Step the level 1 us ahead of each conversion's sample; an unjudged conversion
-* at the first level warms the loops up first.
-let first = levels[0]
+* Step the level and the input 1 us ahead of each conversion's sample; an
+* unjudged conversion at the first level and input warms the loops up first.
+let first = cms[0]
+let half = diffs[0] / 2
 set wave = ( 0 $&first )
-echo "point $&first" > points.txt
+set halves = ( 0 $&half )
+let d = diffs[0]
+echo "point $&first $&d" > points.txt
 let c = 1
-while c lt n
-  let from = levels[c - 1]
-  let to = levels[c]
+while c lt m
+  let from = cms[c - 1]
+  let to = cms[c]
+  let half_from = diffs[c - 1] / 2
+  let half_to = diffs[c] / 2
   let t_from = 2u * (c + 1) - 800n
   let t_to = t_from + 10n
   set wave = ( $wave $&t_from $&from $&t_to $&to )
-  echo "point $&to" >> points.txt
+  set halves = ( $halves $&t_from $&half_from $&t_to $&half_to )
+  let d = diffs[c]
+  echo "point $&to $&d" >> points.txt
   let c = c + 1
 end
 alter @vcmin[pwl] = [ $wave ]
+alter @vdiffp[pwl] = [ $halves ]
+alter @vdiffn[pwl] = [ $halves ]
 
 * run to the end of the last conversion's ninth hold
-let t_stop = 200n + 2u * n + 1.81u
+let t_stop = 200n + 2u * m + 1.81u
 save v(soutp) v(soutn) v(inp) v(inn) v(vcm) v(p2e) v(sin) v(vdda)
 * steps of at most 5 ns between clock edges, which keep their own short steps
 tran 5n $&t_stop

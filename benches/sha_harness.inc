@@ -36,9 +36,10 @@ xdamp eres p1 p2 amp amp_b vdda 0 swdrv
 xdms ems p2 p1 sms sms_b vdda 0 swdrv
 xdec cha cla amp selp selp_b selz selz_b seln seln_b vdda 0 refdec
 
-* near-full-scale differential input on the common mode of node cmin
-vdiffp inp0 cmin 0.475
-vdiffn cmin inn0 0.475
+* near-full-scale differential input on the common mode of node cmin; a deck
+* may alter both halves to step the input between conversions
+vdiffp inp0 cmin pwl(0 0.475 1u 0.475)
+vdiffn cmin inn0 pwl(0 0.475 1u 0.475)
 rinp inp0 inp 100
 rinn inn0 inn 100
 

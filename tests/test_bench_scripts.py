@@ -126,6 +126,19 @@ def test_sha_cm_tells_a_positive_error_from_half_its_size(tmp_path):
     assert "at 1.000 V, hold 0" in result.stdout
 
 
+def test_sha_cm_names_the_input_sign_of_the_worst_conversion(tmp_path):
+    small = [0.005] * 9
+    large = [0.005] * 9
+    large[0] = -0.012
+    for errors, worst in (([small, large], "-0.985"), ([large, small], "+0.985")):
+        sha_record(tmp_path / "sha_cm.txt", errors, [0.0, 0.0])
+        (tmp_path / "points.txt").write_text("point 2.0 0.985\npoint 2.0 -0.985\n")
+        result = run(["benches/sha_cm.py"], tmp_path)
+        assert result.returncode == 0, result.stdout
+        assert figures(result.stdout)["vocm_err_mv"] == pytest.approx(12.0, abs=0.01)
+        assert f"at 2.000 V, {worst} V input, hold 0" in result.stdout
+
+
 def test_sha_cm_refuses_a_record_cut_short(tmp_path):
     sha_record(tmp_path / "sha_cm.txt", [[0.001] * 9] * 2, [0.0, 0.0], stop_hold=6)
     sha_points(tmp_path / "points.txt", [1.0, 1.05])
@@ -137,6 +150,8 @@ def test_sha_cm_refuses_levels_that_do_not_match_the_conversions(tmp_path):
     sha_points(tmp_path / "points.txt", [1.0, 1.05, 1.1])
     assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
     (tmp_path / "points.txt").write_text("point 1.0\npoint one\n")
+    assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
+    (tmp_path / "points.txt").write_text("point 1.0 0.985\npoint 1.05 minus\n")
     assert run(["benches/sha_cm.py"], tmp_path).returncode != 0
 
 
