@@ -74,6 +74,11 @@ Pins
      - VDDD
      - high for one clock period while D holds a new code
 
+Every figure of this datasheet holds for INP and INN driven from a source of
+100 ohm per pin. The SHA samples 0.5 pF per pin in phi1 of period 0, so the
+pins need a low-impedance source such as an amplifier. A high-impedance
+source such as a resistive divider cannot settle in that phase.
+
 Reference pins
 --------------
 
@@ -257,7 +262,8 @@ means the real-number model fitted at that corner from such runs.
      -
      - model
    * - SHA output CM error, every hold of back-to-back conversions
-     - ADC input CM 0.5 to 2.5 V, 125 mV steps and a 0.5 to 2.5 V jump
+     - ADC input CM 0.5 to 2.5 V, 125 mV steps and a 0.5 to 2.5 V jump,
+       with a +0.95 V differential input
      - 7.7 mV
      - 12.0 mV
      - 12.4 mV
@@ -508,8 +514,11 @@ The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
 runs each block's shortest bench and the converter's benches once at six
 crossings of these ranges (``doc/crossings.rst``, commit c487b64, with the
-drawn OTA, levels and comparators extracted). Every row of the specification
-holds at every crossing. The closest are the SHA's output CM after the jump to
+drawn OTA, levels and comparators extracted). Every row that those benches
+carry holds at the six crossings, except the OTA's full-scale gain below.
+The record did not run ``sha_cm``, which steps the input CM across the whole
+range, and the SHA output CM row fails at ss, 105 C and VDDA 3.0 V
+(Limitations). Among the rows that were run, the closest are the SHA's output CM after the jump to
 2.5 V (26.98 mV at ss, 105 C), the code error (1 LSB at ff, 105 C and VDDA
 3.0 V at every input CM, and at ss, -40 C with VDDA 3.6 V at an input CM of
 0.5 V), the CM feed-forward error (23.58 mV at ff, 105 C and VDDA 3.0 V) and
@@ -621,8 +630,16 @@ Limitations
 - At ff, 105 C and VDDA 3.0 V the OTA's full-scale gain is 67.15 dB, short
   of its 69 dB row, which it meets at tt, ss and ff. At ff the converter
   reads 3 for the level in the middle of code 2, 1 LSB off, at every input CM.
-- The SHA's output CM stays within the 24 mV of the project's own row but
-  not within the 10 mV stretch aim at ss and ff (12.0 and 12.4 mV).
+- At ss, 105 C and VDDA 3.0 V the SHA's output CM leaves the specification's
+  30 mV in the hold of the sampled input for ADC input CM 2.0 to 2.375 V,
+  so the SHA output CM row is not met at that crossing.
+- With a +0.95 V differential input the SHA's output CM stays within the
+  24 mV of the project's own row but not within the 10 mV stretch aim at ss
+  and ff (12.0 and 12.4 mV). With a negative near-full-scale input the
+  stretch aim is missed at tt, ss and ff.
+- Under device mismatch BIASOK can stay low at the final bias current, and
+  such a part then gives no code at all. The wake-up figures of this
+  datasheet are without mismatch.
 - Under mismatch the CM feed-forward error leaves 24 mV in 2 of 40
   fixed-seed samples at tt and ff (up to 28.1 mV). The SHA's output CM stays
   within 30 mV in every one of 20 samples at tt and ff

@@ -364,10 +364,13 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``mdac_loop``, ``mdac_settle``, ``latch_edge``, ``adc_dc`` and
        ``wake`` at the six crossings, nominal only.
      - ``make crossings`` at commit c487b64 with the drawn blocks
-       (``doc/crossings.rst``): every row met at the six crossings but
-       ``ota_dc_gain_full_scale`` at ff_hot_low (67.15 dB, listed in
-       ``signoff/pending``). At ss_passive_low the CM loop margins are 61.9
-       degrees (SHA) and 58.1 degrees (MDAC) at worst.
+       (``doc/crossings.rst``): every row of the benches run met at the six
+       crossings but ``ota_dc_gain_full_scale`` at ff_hot_low (67.15 dB,
+       listed in ``signoff/pending``). At ss_passive_low the CM loop margins
+       are 61.9 degrees (SHA) and 58.1 degrees (MDAC) at worst. ``sha_cm``
+       was not run there, and the SHA output CM row fails at ss, 105 C,
+       VDDA 3.0 V in the hold of the sampled input for ADC input CM 2.0 to
+       2.375 V (listed in ``signoff/pending``).
    * - W5
      - A fresh-clone CI took 230 CPU-minutes, past a 2-core machine's 120
        minutes.

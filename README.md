@@ -49,8 +49,8 @@ points. `doc/datasheet.rst` gives the figures as a user guide.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted |
-| sha_output_cm_margin (own row) | ≤ 24 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted |
+| sha_output_cm | ≤ 30 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted, with a +0.95 V differential input |
+| sha_output_cm_margin (own row) | ≤ 24 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted, with a +0.95 V differential input |
 | sha_output_cm_ends (own row) | ≤ 30 mV | 11.5 mV | 6.8 | 9.3 | 11.5 | met, extracted |
 | sha_cm_loop_pm | ≥ 45° | 63.6° | 64.1 | 63.6 | 64.1 | met, extracted |
 | sha_dm_loop_pm | ≥ 45° | 66.6° | 66.7 | 67.5 | 66.6 | met, extracted |
@@ -66,7 +66,7 @@ points. `doc/datasheet.rst` gives the figures as a user guide.
 | wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met, extracted |
 | supply_power | ≤ 14 mW | 7.92 mW | 7.92 | | | met, extracted |
 | powerdown_current | reported | 15.7 µA | 12.5 | 10.3 | 15.7 | stretch, extracted |
-| sha_output_cm_tight | ≤ 10 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | stretch, missed at ss and ff |
+| sha_output_cm_tight | ≤ 10 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | stretch, with a +0.95 V differential input missed at ss and ff; with a negative near-full-scale input missed at tt, ss and ff |
 | logic_reset | 0 outputs | 0 | 0 | | | met, RTL |
 | logic_bench | 0 failures | 0 | 0 | | | met, RTL around the model |
 | model_sndr | ≥ 49 dB | 54.41 dB | 54.90 | 54.60 | 54.41 | met, model |
