@@ -8,6 +8,11 @@ sha output common mode in back-to-back conversions stepping the input common mod
 vcmin cmin 0 pwl(0 {vicm} 1u {vicm})
 vcenter center 0 {vicm}
 
+* Step the input CM by 250 mV at the corners and by 125 mV at the crossings,
+* where the row is closest to its limit.
+.param cm_step=0.25
+vgrid grid 0 {cm_step}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -15,23 +20,28 @@ set wr_vecnames
 op
 let centre = v(center)
 
-* List the levels from 0.25 V below the point to 0.125 V above it in 125 mV
-* steps, inside 0.5 to 2.5 V, so that the five points together cover the range
-* on a 125 mV grid once. The list runs towards the nearer end of the range.
+* List the levels from 0.25 V below the point to 0.125 V above it in steps of
+* cm_step, inside 0.5 to 2.5 V, so that the five points together cover the
+* range on one grid once. The list runs towards the nearer end of the range.
+let step = v(grid)
 let levels = vector(4)
 let n = 0
-let k = 0
-while k lt 4
-  if centre lt 1.5
-    let x = centre + 0.125 - 0.125 * k
-  else
-    let x = centre - 0.25 + 0.125 * k
-  end
+let x = centre - 0.25
+while x lt centre + 0.1251
   if x gt 0.4999 and x lt 2.5001
     let levels[n] = x
     let n = n + 1
   end
-  let k = k + 1
+  let x = x + step
+end
+if centre lt 1.5
+  let k = 0
+  while k lt n / 2
+    let low = levels[k]
+    let levels[k] = levels[n - 1 - k]
+    let levels[n - 1 - k] = low
+    let k = k + 1
+  end
 end
 
 * Convert each level twice, at +0.985 V and then -0.985 V differential. A point
