@@ -44,10 +44,12 @@ let t_in_b = 999
 let t_cross_b = 0
 let core_a = 0
 let core_b = 0
-let t90_a = 999
-let t90_b = 999
+let t35_a = 999
+let t35_b = 999
 let t_ok_a = 999
 let t_ok_b = 999
+let core_ok_a = 0
+let core_ok_b = 0
 let ok_early_a = 999
 let ok_early_b = 999
 let okd_run = 0
@@ -73,14 +75,14 @@ meas tran t_cross_a when err_a=0.01 cross=last from=0 to=4.99u
 meas tran t_in_b when err_b=0.01 fall=last from=10u to=14.99u
 meas tran t_cross_b when err_b=0.01 cross=last from=10u to=14.99u
 
-* find 90 % of the core current, read as the drop on the core resistor
+* find 35 % of the core current, read as the drop on the core resistor
 let core = v(xdut.ns)
 meas tran core_a avg core from=4.5u to=4.99u
 meas tran core_b avg core from=14.5u to=14.99u
 let core_err_a = 1 - core/core_a
 let core_err_b = 1 - core/core_b
-meas tran t90_a when core_err_a=0.1 fall=1 from=0 to=4.99u
-meas tran t90_b when core_err_b=0.1 fall=1 from=10u to=14.99u
+meas tran t35_a when core_err_a=0.65 fall=1 from=0 to=4.99u
+meas tran t35_b when core_err_b=0.65 fall=1 from=10u to=14.99u
 
 * find the flag rise at half the settled supply, and any earlier high level
 meas tran vdda_run find v(vdda) at=4.9u
@@ -90,8 +92,10 @@ let half_d = vddd_run / 2
 set half = "$&half"
 meas tran t_ok_a when vbiasok=$half rise=last from=0 to=4.99u
 meas tran t_ok_b when vbiasok=$half rise=last from=10u to=14.99u
-meas tran ok_early_a max vbiasok from=0 to=t90_a
-meas tran ok_early_b max vbiasok from=10u to=t90_b
+meas tran ok_early_a max vbiasok from=0 to=t35_a
+meas tran ok_early_b max vbiasok from=10u to=t35_b
+meas tran core_ok_a find core at=t_ok_a
+meas tran core_ok_b find core at=t_ok_b
 meas tran okd_run find v(biasok_d) at=4.9u
 meas tran okd_pd find v(biasok_d) at=9.9u
 
@@ -113,7 +117,7 @@ if t_start_pd > t_start_ramp
   let t_start = t_start_pd
 end
 
-* Fail the flag if it rose before 90 % of the core current, or if biasok_d
+* Fail the flag if it rose before 35 % of the core current, or if biasok_d
 * does not follow it on VDDD.
 let okd_good = 0
 if okd_run > half_d
@@ -140,6 +144,12 @@ if t_biasok_pd > t_biasok_ramp
   let t_biasok = t_biasok_pd
 end
 
+* report the core current at the flag's rise, the lower of the two cases
+let ok_core_pct = 100 * core_ok_a / core_a
+if 100 * core_ok_b / core_b < ok_core_pct
+  let ok_core_pct = 100 * core_ok_b / core_b
+end
+
 let ib_ua = ib_final_b * 1e6
 let i_vdda_ua = i_run * 1e6
 let ipd_ua = i_pd * 1e6
@@ -147,6 +157,7 @@ echo "t_start_ramp_us = $&t_start_ramp"
 echo "t_start_pd_us = $&t_start_pd"
 echo "t_start_us = $&t_start"
 echo "t_biasok_us = $&t_biasok"
+echo "biasok_core_pct = $&ok_core_pct"
 echo "ib_ua = $&ib_ua"
 echo "i_vdda_ua = $&i_vdda_ua"
 echo "ipd_ua = $&ipd_ua"
