@@ -16,10 +16,16 @@ vo2 vdda ib2 0.9
 vo3 vdda ib3 0.9
 vo4 vdda ib4 0.9
 
-* Hold the detector node for the margin figure. The probe stays open until the
-* last op.
+* Hold the detector node for the margin figure, and vn for the trip. Each
+* probe stays open until its own analysis.
 rhold xdut.det hold 1e15
 vhold hold 0 0
+rforce xdut.vn force 1e15
+vforce force 0 0
+
+* replica of xm1, which reads the core's unit current from vn
+xrep rep xdut.vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vrep vdda rep 1.5
 
 .control
 set num_threads=1
@@ -35,6 +41,7 @@ set ib_min_ua = 0
 set ok_run = 0
 set okd_run = 0
 set margin_pct = -100
+set trip_pct = 0
 let vdda_on = @vvdda[dc]
 let vddd_on = @vvddd[dc]
 set vdda_on = "$&vdda_on"
@@ -68,6 +75,10 @@ set okd_run = "$&okd"
 set flag_low = "$&low"
 let dm = v(xdut.dm)
 set dm_v = "$&dm"
+let vn = v(xdut.vn)
+let unit = i(vrep)
+set vn_v = "$&vn"
+set unit_final = "$&unit"
 
 * power down
 alter vpd dc = $vdda_on
@@ -108,6 +119,23 @@ if v(vdda) > 0.9 * $vdda_on
   set margin_pct = "$&margin"
 end
 
+* Sweep vn with the detector free, and take the unit current at which detb
+* falls through half VDDA, in percent of its final value.
+alter rhold = 1e15
+alter rforce = 1m
+let lo = $vn_v - 0.2
+let hi = $vn_v + 0.05
+set lo = "$&lo"
+set hi = "$&hi"
+dc vforce $lo $hi 1m
+let detb = v(xdut.detb)
+let unit = i(vrep)
+let half = $vdda_on / 2
+let unit_trip = 0
+meas dc unit_trip find unit when detb=half cross=last
+let trip = 100 * unit_trip / $unit_final
+set trip_pct = "$&trip"
+
 echo "ib_ua = $ib_ua"
 echo "ib_min_ua = $ib_min_ua"
 echo "biasok_v = $ok_run"
@@ -116,5 +144,6 @@ echo "flag_low = $flag_low"
 echo "flag_pd_high = $flag_pd_high"
 echo "flag_absent_high = $flag_absent_high"
 echo "flag_margin_pct = $margin_pct"
+echo "flag_trip_pct = $trip_pct"
 .endc
 .end
