@@ -15,6 +15,7 @@ Each note records one failure met while designing adc9, its cause and its fix.
    bias-current-spread
    comparator-memory
    bias-flag-accuracy
+   bias-flag-mismatch
    bias-power-up-glitch
    probe-ringing
    switch-driver-polarity
