@@ -30,9 +30,10 @@ vrep vdda rep 1.5
 .control
 set num_threads=1
 
-* Preset every figure to a failing value, because a failed op keeps the
-* vectors of the one before. Each op makes a new plot, so results are carried
-* over in variables.
+* Preset every flag figure to a failing value, because a failed op keeps the
+* vectors of the one before. The margin and the trip are printed only once
+* measured, so a run without them fails their rows. Each op makes a new plot,
+* so results are carried over in variables.
 set flag_low = 1
 set flag_pd_high = 1
 set flag_absent_high = 1
@@ -40,8 +41,6 @@ set ib_ua = 0
 set ib_min_ua = 0
 set ok_run = 0
 set okd_run = 0
-set margin_pct = -100
-set trip_pct = 0
 let vdda_on = @vvdda[dc]
 let vddd_on = @vvddd[dc]
 set vdda_on = "$&vdda_on"
@@ -116,7 +115,7 @@ alter rhold = 1
 op
 if v(vdda) > 0.9 * $vdda_on
   let margin = 100 * i(vhold) / i(vo1)
-  set margin_pct = "$&margin"
+  echo "flag_margin_pct = $&margin"
 end
 
 * Sweep vn with the detector free, and take the unit current at which detb
@@ -133,8 +132,10 @@ let unit = i(vrep)
 let half = $vdda_on / 2
 let unit_trip = 0
 meas dc unit_trip find unit when detb=half cross=last
-let trip = 100 * unit_trip / $unit_final
-set trip_pct = "$&trip"
+if unit_trip > 0
+  let trip = 100 * unit_trip / $unit_final
+  echo "flag_trip_pct = $&trip"
+end
 
 echo "ib_ua = $ib_ua"
 echo "ib_min_ua = $ib_min_ua"
@@ -143,7 +144,5 @@ echo "biasok_d_v = $okd_run"
 echo "flag_low = $flag_low"
 echo "flag_pd_high = $flag_pd_high"
 echo "flag_absent_high = $flag_absent_high"
-echo "flag_margin_pct = $margin_pct"
-echo "flag_trip_pct = $trip_pct"
 .endc
 .end
