@@ -14,6 +14,11 @@ vvddd vddd 0 {vddd}
 vpd pd0 0 pwl(0 {vddd} 200n {vddd} 200.2n 0 4.5u 0 4.5002u {vddd} 5.6u {vddd} 5.6002u 0)
 rpd pd0 pd 100
 
+* End of the run: the second case by default, or the first case alone, which
+* ends at 4.5 us with its first code
+.param wake_end=12.9u
+.csparam wake_end={wake_end}
+
 * DC input at mid-code
 einp inp0 0 vol='1.5 + 0.5*0.3014'
 einn inn0 0 vol='1.5 - 0.5*0.3014'
@@ -24,7 +29,7 @@ rinn inn0 inn 100
 set num_threads=1
 save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
 * steps of at most 5 ns between clock edges, which keep their own short steps
-tran 5n 12.9u
+tran 5n $&wake_end
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)

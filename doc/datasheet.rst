@@ -183,12 +183,22 @@ is high.
 
 PD is asynchronous and active high. In power-down the bias is off, every
 switch is open, D is zero and VALID is low. After PD falls, the bias generator
-starts from zero and raises BIASOK at 90% of its core current, within 0.77 us (ss, CI run of
-commit 2dff525).
-The sequencer waits for ten clock periods after the release and for BIASOK to
-have been high for two, then converts, so the first VALID comes 4.05 us after
-the release. With VDDA absent BIASOK stays low and no VALID is given. PD may
-be asserted in any period, and a conversion cut short gives no code.
+starts from zero. Its flag BIASOK has a static trip at about 45% of the final
+core current (40 to 47% over tt, ss and ff), low enough that mismatch cannot
+move it past the final current. In a start from zero the core current
+overshoots, and BIASOK rises only once it has passed its final value, 0.36,
+0.46 and 0.31 us after the release at tt, ss and ff (``bias_start`` at commit
+4cb6bf2). The sequencer waits for ten clock periods after the release and for
+BIASOK to have been high for two, then converts, so the first VALID comes
+4.05 us after the release. With VDDA absent BIASOK stays low and no VALID is
+given. PD may be asserted in any period, and a conversion cut short gives no
+code.
+
+Keep PD high while VDDD and VDDA come up, until both are within their
+ranges. The sequencer has no reset but PD, and BIASOK watches the bias
+current, not VDDA, so a release during a slow VDDA ramp can give codes taken
+on too low a supply. A VDDA ramp after the release was simulated only as a
+0.2 us ramp from zero. Codes are not defined while VDDA is below 3.0 V.
 
 Electrical characteristics
 --------------------------

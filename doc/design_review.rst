@@ -7,8 +7,10 @@ test or run that shows the fault gone. Rows R1 to R10 come from the first review
 of the plan, rows S1 and S2 from a second reading of it, rows V1 to V9 from the
 review of the first landed design, rows C1 to C5 from the review of the
 changed CM control, which read only the specification and the changed plan
-before the change was built, and rows W1 to W9 from the review of the landed
-specification. A run named in the
+before the change was built, rows W1 to W9 from the review of the landed
+specification, row M1 from the mismatch run of the bias flag, and rows B1 to
+B4 from the review of the lowered BIASOK trip, which read only the
+specification and the changed plan before the change landed. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -91,8 +93,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
    * - R8
      - Wake-up was open loop, so a late VDDA gives false valid codes.
      - major
-     - BIASOK at 90% of the core current; the sequencer waits for it and for
-       eight periods after release; the PD level shifter powers up asserted.
+     - BIASOK once the core current has passed the flag's trip; the
+       sequencer waits for it and for eight periods after release; the PD
+       level shifter powers up asserted.
      - ``wake`` second case (VDDA removed, released, ramped back 1 us later)
        counted in ``bad_codes``.
    * - R9
@@ -431,3 +434,49 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        mismatch samples and was run again.
      - ``signoff/pending``; ``doc/ota_cm_dc.rst`` from ``make cm-dc`` at
        commit a570adc.
+   * - M1
+     - With mismatch, BIASOK stayed low at the final bias current in 11, 13
+       and 4 of 40 samples at tt, ss and ff, so a part never converted.
+     - critical
+     - Flag trip lowered to about 45% (``doc/failures/bias-flag-mismatch.rst``).
+     - ``bias_flag_mismatch`` and ``bias_flag_margin``, 40 samples at tt, ss
+       and ff.
+   * - B1
+     - VDDA ramping slowly (100 us) after PD release: the core follows VDDA
+       without overshoot, so BIASOK rises at its static trip with VDDA near
+       2 V, and the first conversions run on a supply the OTA cannot swing
+       in. A 90% trip failed the same way about 0.13 V higher.
+     - major
+     - No VDDA monitor is added, because it would be a new block. The
+       datasheet requires PD high until VDDA and VDDD are within their
+       ranges, and says that only a 0.2 us VDDA ramp after release was
+       simulated.
+     - The datasheet's power-up rule; no bench.
+   * - B2
+     - When VDDA arrives late, the conversion starts two periods after
+       BIASOK. If BIASOK meant only 35 to 58% of the core current, the first
+       sample could come before the bias settles.
+     - major
+     - None needed. In a start from zero BIASOK rises only after the core
+       current has overshot its final value, and the first sample follows
+       it by at least 0.6 us.
+     - ``biasok_start_mismatch``: 107.9 to 112.2% of the final current when
+       BIASOK rises, 20 samples each at tt, ss and ff (``signoff sim`` at
+       commit 4cb6bf2); ``wake``'s
+       VDDA-late case with no false code.
+   * - B3
+     - VDDD coming up with PD held low never resets the sequencer, whose
+       flip-flops may start in a state that converts before the bias runs.
+     - major
+     - Not changed in the sequencer. The datasheet requires PD high while
+       VDDD comes up.
+     - The datasheet's power-up rule; the reset test and the logic bench
+       start from an asserted PD.
+   * - B4
+     - VDDA dipping while the converter runs: no response of the sequencer
+       to BIASOK falling is defined, and a dip that leaves the core above
+       the trip keeps VALID coming.
+     - minor
+     - A dip below 3.0 V is outside the specified supply range, and the
+       datasheet says that codes are not defined there.
+     - The datasheet's supply text; no bench.
