@@ -12,7 +12,7 @@ xmnbs vbpc vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=
 xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=3 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ diode at the cascodes' length; its Vsg splits the 1.0 V under VDDA 3.0 V between fold sources and cascodes at ff
 
 * PMOS input pair with its tail and the current switch
-xmpt ps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2 ad=43.5 as=46.4 pd=150.58 ps=160.58 $ 300 uA tail, shared by both pairs through the switch
+xmpt ps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=600 l=4 ad=87 as=90 pd=300.58 ps=310.58 $ 300 uA tail, shared by both pairs through the switch; 4 um, so its current moves less with the input CM at VDDA 3.0 V and 105 C
 xmp1 foldnn inp ps ps sky130_fd_pr__pfet_g5v0d10v5 w=90 l=1 ad=11.6 as=14.5 pd=40.58 ps=50.58 $ 90 um2 for offset, gm 1 mS at 150 uA
 xmp2 foldnp inn ps ps sky130_fd_pr__pfet_g5v0d10v5 w=90 l=1 ad=11.6 as=14.5 pd=40.58 ps=50.58 $ 90 um2 for offset, gm 1 mS at 150 uA
 xmpsw tsw vsw ps ps sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1 ad=26.1 as=29 pd=90.58 ps=100.58 $ both pair devices in one, so it takes over at an input CM of vsw
@@ -44,14 +44,14 @@ xmnb2 foldnn cmi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2.5 ad=20.3 as=23.
 xcsp senp sx sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps the sense share near 0.8 against the sense node's wiring
 xcsn senn sx sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps the sense share near 0.8 against the sense node's wiring
 xmsrn senp rst sx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge on the sense node
-xmsrp senp rst_b sx vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on the sense node
+xmsrp senn rst_b sx vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on the other sense input, so the switches' wiring couples both outputs equally to sx
 
 * CMFB amplifier, a degenerated pair on the averaged output
 xmc1 cs sx cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ senses the output CM; 20 um keeps its tail saturated at ff and the sense divider near 0.83
 xmc2 cr vcm cmt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ reference side on VCM
-xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold; equal to xrc2, so the three are one drawn string
-xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm sets the hold-phase CM transconductance, lowered from 15 kohm for the CM error at the ff crossings
-xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, shorted in hold; equal to xrc2, so the three are one drawn string
+xrc1 cmt1 cmd1 vss sky130_fd_pr__res_high_po w=0.35 l=13.1 $ 12 kohm, shorted in hold; with xrc3 it keeps the reset-phase degeneration at 33 kohm
+xrc2 cmd1 cmd2 vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 9 kohm sets the hold-phase CM transconductance, lowered from 11 kohm for the input hold at 105 C and VDDA 3.0 V
+xrc3 cmd2 cmt2 vss sky130_fd_pr__res_high_po w=0.35 l=13.1 $ 12 kohm, shorted in hold; equal to xrc1
 xmcs1 cmt1 rst_b cmd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcs2 cmt2 rst_b cmd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on in hold, where the CM load is three times the reset load
 xmcda cmt1 rst cmt1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy, takes back the switch's channel charge at each phase edge
@@ -79,12 +79,12 @@ xmpfixc vtl vbpc vfc vdda sky130_fd_pr__pfet_g5v0d10v5 w=60 l=3 ad=8.7 as=11.6 p
 xmnfd vtl vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=6.96 as=10.44 pd=24.58 ps=36.58 $ 12 um fingers; tail reference diode
 xmtf1 cmt1 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
 xmtf2 cmt2 vtl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; half the diode current
-xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=3.48 as=6.96 pd=12.58 ps=24.58 $ 12 um fingers; low-CM detector current diode
-xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.344 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
-xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.344 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
-xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM detector current diode, long against the copies' drain voltage
-xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node
-xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.375 times the high-CM detector current into the tail node
+xmndpd vdpd vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=6.96 as=10.44 pd=25.16 ps=36.58 $ 12 um fingers; low-CM detector current diode, at twice the replica current
+xmtp1 cmt1 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.172 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
+xmtp2 cmt2 vdpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ adds 0.172 times the low-CM detector current; a smaller copy lowers the SHA output CM error at ff and raises it at ss
+xmpdnd vdnp vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=2.32 as=4.64 pd=8.58 ps=16.58 $ high-CM detector current diode at twice the replica current, long against the copies' drain voltage
+xmtn1 cmt1 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.1875 times the high-CM detector current into the tail node
+xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pushes 0.1875 times the high-CM detector current into the tail node
 
 * slow CM trim loop, integrates the residual error onto the fast loop's reference
 xms1 vt sx cst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses the output CM
@@ -96,15 +96,16 @@ xmpsa cra cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=
 xmpsb vt cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load, output into the integrator
 xct vt vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, the slow loop's integrator
 
-* input common-mode detector, a 1/15 replica of the input stage
-xmpdt dps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=2.9 as=5.8 pd=10.58 ps=20.58 $ 20 uA, 1/15 of the input tail
-xmdp1 vdpd inp dps dps sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-CM sensing pair, 1/15 of the PMOS pair
-xmdp2 vdpd inn dps dps sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-CM sensing pair, 1/15 of the PMOS pair
-xmdsw dtsw vsw dps dps sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=1.74 as=3.48 pd=6.58 ps=12.58 $ replica of the current switch
-xmndsd dtsw dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=2.32 as=4.64 pd=8.58 ps=16.58 $ 8 um fingers; replica of the switched-current diode
-xmndst dns dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=2.32 as=4.64 pd=8.58 ps=16.58 $ 8 um fingers; replica NMOS tail
-xmdn1 vdnp inp dns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-CM sensing pair, 1/15 of the NMOS pair
-xmdn2 vdnp inn dns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-CM sensing pair, 1/15 of the NMOS pair
+* input common-mode detector, a 2/15 replica of the input stage, whose current
+* lets its mirrors follow the CM step at the start of the input hold
+xmpdt dps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=11.6 as=14.5 pd=41.16 ps=51.16 $ 40 uA, 2/15 of the input tail, at its length
+xmdp1 vdpd inp dps dps sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-CM sensing pair, 2/15 of the PMOS pair
+xmdp2 vdpd inn dps dps sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-CM sensing pair, 2/15 of the PMOS pair
+xmdsw dtsw vsw dps dps sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=13.16 ps=25.16 $ replica of the current switch
+xmndsd dtsw dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 8 um fingers; replica of the switched-current diode
+xmndst dns dtsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 8 um fingers; replica NMOS tail
+xmdn1 vdnp inp dns vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM sensing pair, 2/15 of the NMOS pair
+xmdn2 vdnp inn dns vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high-CM sensing pair, 2/15 of the NMOS pair
 
 * output compensation
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF floor on the load, so the CM loop keeps its margin in reset

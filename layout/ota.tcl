@@ -25,10 +25,10 @@ set rows [list \
         [mos n sinks 15 2.5 [pairs vss [repeat 5 cmi foldnp cmi foldnn]] vss]] \
     [list \
         [mos n tails 10 2 [pairs vss [list tsw stg {*}[repeat 12 tsw tsw tsw ns] tsw stg tsw stg]] vss] \
-        [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vtl vtl vtl cmt2}] vss] \
-        [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns}] vss] \
+        [mos n cmtail 12 2 [pairs vss {vtl cmt1 vtl vtl vdpd vdpd vdpd vdpd vtl vtl vtl cmt2}] vss] \
+        [mos n dreplica 8 2 [pairs vss {dtsw dtsw dtsw dns dtsw dns dtsw dtsw}] vss] \
         [mos n lowcopy 8.25 2 {{vdpd vdpd} {cmt1 vss cmt2}} vss] \
-        [mos n ndetect 1 1 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
+        [mos n ndetect 2 1 [pairs dns {dns dns inp vdnp inn vdnp dns dns dns dns inn vdnp inp vdnp dns dns}] vss]] \
     [list \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
@@ -38,7 +38,8 @@ set rows [list \
         [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
         [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
-        [res rcm 12 {cmt1 cmd2 cmd2} {cmd1 cmd1 cmt2}] \
+        [res rcm 13.1 {cmt1 cmd2} {cmd1 cmt2}] \
+        [res rcmh 9.8 cmd2 cmd1] \
         [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
         [res rsense 21.5 cst1 cst2] \
         [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
@@ -52,12 +53,13 @@ set rows [list \
         [mos n cmfb_a2 5 1 {{sx sx} {cmt1 cs cmt1}} vss] \
         [mos n cmfb_b2 5 1 {{vcm vcm} {cmt2 cr cmt2}} vss]] \
     [list \
-        [mos p mirror 15 2 [pairs vdda [list {*}[repeat 5 ib foldpp ib foldpn] {*}[repeat 10 ib ps]]] vdda] \
+        [mos p mirror 15 2 [pairs vdda [repeat 5 ib foldpp ib foldpn]] vdda] \
+        [mos p xmpt 15 4 [pairs vdda [repeat 20 ib ps]] vdda] \
         [mos p pbias 5 2 [pairs vdda {ib ib ib vbnc ib vbnr}] vdda] \
-        [mos p xmpdt 10 2 [pairs vdda {ib dps}] vdda] \
+        [mos p xmpdt 10 4 [pairs vdda [repeat 4 ib dps]] vdda] \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
         [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
-        [mos p pdetect 1.5 1 [pairs dps {vsw dtsw inp vdpd inn vdpd vsw dtsw
+        [mos p pdetect 3 1 [pairs dps {vsw dtsw inp vdpd inn vdpd vsw dtsw
                                          vsw dtsw inn vdpd inp vdpd vsw dtsw} 1] dps]] \
     [list \
         [mos p steer 7.5 2 [pairs vdda [list {*}[repeat 5 stg foldpp stg foldpn] {*}[repeat 5 stg stx] \
@@ -65,7 +67,7 @@ set rows [list \
         [mos p xmpcm 10 1 [pairs vdda {cs cmo cs cmo cs cmo}] vdda] \
         [mos p cmload 9 1 {{cs cr} {cs vdda cr}} vdda] \
         [mos p xmpfixc 10 3 [pairs vfc [repeat 3 vbpc vtl]] vdda] \
-        [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp}] vdda] \
+        [mos p xmpdnd 4 4 [pairs vdda {vdnp vdnp vdnp vdnp}] vdda] \
         [mos p highcopy 3 4 {{vdnp vdnp} {cmt1 vdda cmt2}} vdda]] \
     [list \
         [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
@@ -77,7 +79,7 @@ set rows [list \
         [cap xcsw 10 vsw vss] \
         [cap xcsp 10 senp sx] \
         [cap xcsn 10 senn sx] \
-        [mos p xmsrp 2 0.5 {rst_b {senp sx}} vdda]]]
+        [mos p xmsrp 2 0.5 {rst_b {senn sx}} vdda]]]
 
 # name ports and probed nets
 set ports {inp inn outp outn senp senn cmo cmi rst rst_b vcm vsw ib vdda vss}
@@ -89,8 +91,10 @@ set wide {vss vdda}
 # into a CM error, and on one input, the tails' CM step into a held error. The
 # reset phases swing 3.3 V, so they keep the same clearance, and their two
 # switches sit on either side of the sense capacitors, so that their kicks on
-# the sense node nearly cancel.
-set quiet {sx inp inn rst rst_b}
+# the sense node nearly cancel. The trim integrator and the NMOS reference bias
+# keep the clearance too, because the detector nodes and the reset phases
+# beside them kicked the trim loop at every phase edge.
+set quiet {sx inp inn rst rst_b vt vbnr}
 
 # Shield the summing nodes too. The sense node takes no shield, because
 # capacitance to ground there divides the CM loop's gain.
