@@ -197,9 +197,9 @@ cm_feedforward_error_mismatch (at most 24 mV, 20 samples)
 ---------------------------------------------------------
 
 The row holds every one of 20 fixed-seed samples of ``ota_cm_dc`` at tt and
-ff, and stands in ``signoff/pending``. Each figure is from ``signoff sim
-signoff/ota.toml ota_cm_dc`` on the extracted core unless the schematic is
-named.
+ff. It stood in ``signoff/pending`` until attempt 10 met it. Each figure is
+from ``signoff sim signoff/ota.toml ota_cm_dc`` on the extracted core unless
+the schematic is named.
 
 The core of commit fe2655d gave 6.84 to 31.41 mV over the 40 samples, 7 of
 them over 24 mV (CI run of commit 5b3398d). Attempt 9 is the core taken.
@@ -263,6 +263,13 @@ the replica.
    ``signoff/pending``. With the bias core in N diffusion, which the
    specification does not allow, every one of the 40 samples was within
    20.0 mV.
+
+10. The core of commit b51bada (``doc/failures/sha-cm-hot-input-hold.rst``):
+    the detector at 2/15 of the input stage with its copies unchanged, the
+    input and detector tails at 4 um length and the hold-phase CMFB
+    degeneration at 9 kohm. ``signoff sim signoff/ota.toml ota_cm_dc --corner
+    tt,ff --samples 20``: 4.25 to 19.27 mV over the 40 samples, 5.03 and
+    5.23 mV nominal. The row is met.
 
 sha_output_cm_margin (at most 24 mV)
 ------------------------------------

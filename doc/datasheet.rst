@@ -14,7 +14,7 @@ current switch moves the whole input tail to the pair that can work at the
 present input CM, and a copy of the switched current steers half of each
 folding source, so the cascode branches carry the same current at every input
 CM and the sinks only need to follow the PMOS pair's share. An input
-common-mode detector, a 1/15 replica of the input stage with one pair that
+common-mode detector, a 2/15 replica of the input stage with one pair that
 conducts at low CM and one that conducts at high CM, steers the tail current of
 the CMFB amplifier through one mirror each, so the CMFB does not have to
 produce an error to follow the folding currents as the tail moves (the

@@ -159,8 +159,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        detector current reaches the CMFB tail through one mirror. The CMFB
        degeneration drops from 45 to 15 kohm in hold, where the CM load is
        about three times the reset load, with half-size dummies on its
-       switches (33 and 11 kohm since the crossing attempts of
-       ``doc/attempts.rst``). The trim loop acts through a pair of its own
+       switches (33 and 9 kohm since
+       ``doc/failures/sha-cm-hot-input-hold.rst``). The trim loop acts through a pair of its own
        (``doc/failures/cm-feedforward-miss.rst``).
      - ``make cm-dc`` (``doc/ota_cm_dc.rst``, commit aedcdad): 7.2, 12.1 and
        16.4 mV at ss, tt and ff against 24 mV, also the row

@@ -38,12 +38,14 @@ on ``dps``. Every NMOS body is the substrate, tied to the one VSS.
      - trim and sense pairs, bias, hold switches of the CMFB degeneration,
        resistors, NMOS and PMOS input pairs, CMFB pair
    * - 5
-     - PMOS mirror bank, bias, detector tail, PMOS detector pair
+     - folding-source mirror bank, input tail (4 um long), bias, detector
+       tail, PMOS detector pair
    * - 6
      - steered folding sources, CMFB mirror and loads, detector diodes
    * - 7 (top)
      - PMOS cascodes, trim integrator and switch-reference capacitors, sense
-       capacitors with a reset switch on either side
+       capacitors with a reset switch on either side, the NMOS one on
+       ``senp`` and the PMOS one on ``senn``
 
 Matching
 --------
@@ -73,13 +75,15 @@ channel has a metal2 column in a spine at the right edge, where VDDA and VSS
 are wider. Every port is labelled on metal3 in the top cell, and so are the
 inner nets that benches probe (``sx``, ``vt``, ``ps``, ``ns``).
 
-Three groups of nets are drawn with care, because the design is sensitive to
+Four groups of nets are drawn with care, because the design is sensitive to
 their wiring:
 
 - The sense node ``sx`` runs in a slot five track pitches wide, about 1.7 um
   from its neighbours. Its coupling to
   the two sense inputs differed by 3.1 fF at commit e78fb64, against 200 fF of
-  sense capacitors (400 fF since commit e78b727).
+  sense capacitors (400 fF since commit e78b727). With one reset switch on
+  each sense input (commit b51bada) it couples 11.39 fF to ``senp`` and
+  11.26 fF to ``senn``.
 - The summing nodes ``inp`` and ``inn`` are shielded by VSS on both sides,
   their tracks span the same length in every channel, and every stub runs to
   the lower of the two tracks. The input CM moves by about a volt between
@@ -88,10 +92,17 @@ their wiring:
 - The reset phases ``rst`` and ``rst_b`` swing 3.3 V and keep the same
   clearance as ``sx``. Their switches sit on either side of the sense
   capacitors, so their couplings to ``sx`` (1.6 and 1.3 fF) nearly cancel.
+- The trim integrator ``vt`` and the NMOS reference bias ``vbnr`` keep the
+  same clearance. At commit 9f55b12 ``vt`` coupled 42 fF to ``vbnr`` and
+  about 20 fF each to the detector nodes, and ``vbnr`` 13 fF to ``rst``, so
+  every phase edge and every CM step kicked the trim loop. The largest
+  coupling of ``vt`` to another net is now 9.0 fF, and ``vbnr`` couples
+  8.5 fF to ``rst``.
 
 The notes ``doc/failures/sense-node-coupling.rst``,
-``doc/failures/summing-node-balance.rst`` and
-``doc/failures/reset-phase-kick.rst`` record why.
+``doc/failures/summing-node-balance.rst``,
+``doc/failures/reset-phase-kick.rst`` and
+``doc/failures/sha-cm-hot-input-hold.rst`` record why.
 
 Extracted netlist
 -----------------
@@ -583,7 +594,10 @@ Areas
 The areas are the bounding boxes that ``signoff run`` reports
 (``ota.area_um2``, ``sha.area_um2``, ``mdac.area_um2``, ``comp.area_um2``) at
 commit 2199f20. The core grew from 253.4 um to 356.6 um wide with the 3 um
-cascodes of commit 7370538, and each level by the same 103 um.
+cascodes of commit 7370538, and each level by the same 103 um. At commit b51bada the core is
+389.5 by 316.1 um (122,551 um2 in ``signoff run signoff/ota.toml``): the input
+and detector tails at 4 um length add 26 um of width, and the clearance of
+``vt`` and ``vbnr`` 7 um of width and 20 um of height (``doc/failures/sha-cm-hot-input-hold.rst``).
 
 Converter rows with the drawn levels
 ------------------------------------

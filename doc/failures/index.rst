@@ -48,3 +48,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    level-metal4-joins
    sha-hold-static-error
    loop-reset-operating-point
+   sha-cm-hot-input-hold
