@@ -8,7 +8,8 @@ of the plan, rows S1 and S2 from a second reading of it, rows V1 to V9 from the
 review of the first landed design, rows C1 to C5 from the review of the
 changed CM control, which read only the specification and the changed plan
 before the change was built, rows W1 to W9 from the review of the landed
-specification, row M1 from the mismatch run of the bias flag, and rows B1 to
+specification, row M1 from the mismatch run of the bias flag, row H1 from the SHA output
+CM at the hot crossings, and rows B1 to
 B4 from the review of the lowered BIASOK trip, which read only the
 specification and the changed plan before the change landed. A run named in the
 last column is one that the project makes itself; where it is not yet built or
@@ -480,3 +481,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - A dip below 3.0 V is outside the specified supply range, and the
        datasheet says that codes are not defined there.
      - The datasheet's supply text; no bench.
+   * - H1
+     - At ss, 105 C, VDDA 3.0 V the SHA's hold of the sampled input read
+       41.7 mV at an ADC input CM of 2.125 V with a -0.985 V input.
+     - critical
+     - OTA resized (``doc/failures/sha-cm-hot-input-hold.rst``).
+     - ``sha_cm`` at every crossing (``make crossings``).

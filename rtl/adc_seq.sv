@@ -18,9 +18,11 @@ module adc_seq (
     localparam logic [3:0] LastPeriod        = 4'd9;
     localparam logic [3:0] LastAmplifyPeriod = 4'd8;
     localparam logic [3:0] LastSamplePeriod  = 4'd7;
+    localparam logic [2:0] BiasPeriods       = 3'd5;
 
     logic       release_meta, release_sync;
-    logic       bias_meta, bias_sync, bias_held;
+    logic       bias_meta, bias_sync;
+    logic [2:0] bias_count;
     logic [3:0] warm_count;
     logic       running;
     logic [3:0] period;
@@ -28,13 +30,14 @@ module adc_seq (
     logic [7:0] digits_up, digits_down;
 
     wire warm_done   = warm_count[3];
+    wire bias_ready  = bias_count == BiasPeriods;
     wire converting  = running && bias_sync;
     wire last_period = converting && period == LastPeriod;
     wire keep_going  = converting && period != LastPeriod;
 
     // The next rising edge starts period 0. Every register it reads changes on the rising
     // edge, so the falling-edge enables and the rising-edge state agree on it.
-    wire start_next = running ? last_period : (warm_done && bias_sync && bias_held);
+    wire start_next = running ? last_period : (warm_done && bias_sync && bias_ready);
 
     // Synchronise the release of pd. Only the synchronisers and the decision and digit
     // registers can see the release close to a clock edge, and the digits are flushed before
@@ -44,10 +47,17 @@ module adc_seq (
         if (pd) {release_sync, release_meta} <= 2'b00;
         else    {release_sync, release_meta} <= {release_meta, 1'b1};
 
-    // Synchronise biasok and age it one period
+    // Synchronise biasok
     always_ff @(posedge clk or posedge pd)
-        if (pd) {bias_held, bias_sync, bias_meta} <= 3'b000;
-        else    {bias_held, bias_sync, bias_meta} <= {bias_sync, bias_meta, biasok};
+        if (pd) {bias_sync, bias_meta} <= 2'b00;
+        else    {bias_sync, bias_meta} <= {bias_meta, biasok};
+
+    // Count the periods that biasok has been high. A start needs six, because after VDDA
+    // returns the amplifiers' CM loops settle for about 1.2 us after biasok rises.
+    always_ff @(posedge clk or posedge pd)
+        if (pd)               bias_count <= 3'd0;
+        else if (!bias_sync)  bias_count <= 3'd0;
+        else if (!bias_ready) bias_count <= bias_count + 3'd1;
 
     // Count eight warm-up periods
     always_ff @(posedge clk or posedge pd)

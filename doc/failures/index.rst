@@ -50,3 +50,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    sha-hold-static-error
    loop-reset-operating-point
    sha-cm-hot-input-hold
+   vdda-return-cm-excursion

@@ -84,10 +84,10 @@ module tb_logic;
     // Reference sequence
     //
     // The sequence is predicted from the rules alone, with the release counted in clock edges
-    // and biasok taken from its samples on the last three rising edges. The synchronised
+    // and biasok taken from its samples on the last seven rising edges. The synchronised
     // biasok of a period is the sample taken one edge before the period began.
     int         released_edges = 0;
-    bit  [2:0]  bias_samples   = 3'b000;
+    bit  [6:0]  bias_samples   = 7'b0000000;
     bit         ref_running    = 1'b0;
     int         ref_period     = 0;
     bit         ref_en_in      = 1'b0;
@@ -110,7 +110,7 @@ module tb_logic;
     function automatic bit ref_start_next();
         bit sync_ok, ready, warm_ok;
         sync_ok = bias_samples[1];
-        ready   = bias_samples[1] && bias_samples[2];
+        ready   = &bias_samples[6:1];
         warm_ok = released_edges >= 10;
         if (ref_running)
             return ref_period == 9 && sync_ok;
@@ -142,7 +142,7 @@ module tb_logic;
                 ref_period  = 0;
             end
             ref_en_ms = ref_running && ref_period <= 7;
-            bias_samples = {bias_samples[1:0], biasok};
+            bias_samples = {bias_samples[5:0], biasok};
             if (released_edges < 1000)
                 released_edges++;
 
@@ -183,7 +183,7 @@ module tb_logic;
     // Power-down resets the reference at once
     always @(posedge pd) begin
         released_edges = 0;
-        bias_samples   = 3'b000;
+        bias_samples   = 7'b0000000;
         ref_running    = 1'b0;
         ref_period     = 0;
         ref_en_in      = 1'b0;
@@ -362,7 +362,7 @@ module tb_logic;
                 enter_pd();
                 repeat (3) @(posedge clk);
                 release_pd(1100.0);
-                wait_first_valid(21, $sformatf("pd in period %0d, phi%0d", period, phase + 1));
+                wait_first_valid(23, $sformatf("pd in period %0d, phi%0d", period, phase + 1));
                 convert(0.1 * period - 0.45 + 0.05 * phase);
                 convert(-0.37);
                 drain();
@@ -374,7 +374,7 @@ module tb_logic;
         enter_pd();
         repeat (2) @(posedge clk);
         release_pd(2530.0);
-        wait_first_valid(26, "biasok 2.53 us after release");
+        wait_first_valid(30, "biasok 2.53 us after release");
         convert(0.5432);
         drain();
 
