@@ -9,9 +9,10 @@ review of the first landed design, rows C1 to C5 from the review of the
 changed CM control, which read only the specification and the changed plan
 before the change was built, rows W1 to W9 from the review of the landed
 specification, row M1 from the mismatch run of the bias flag, row H1 from the SHA output
-CM at the hot crossings, and rows B1 to
-B4 from the review of the lowered BIASOK trip, which read only the
-specification and the changed plan before the change landed. A run named in the
+CM at the hot crossings, rows B1 to B4 from the review of the lowered BIASOK
+trip, and rows Q1 to Q6 from the review of the sequencer's six-period BIASOK
+count. Both reviews read only the specification and the changed plan before
+the change landed. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -487,3 +488,47 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - critical
      - OTA resized (``doc/failures/sha-cm-hot-input-hold.rst``).
      - ``sha_cm`` at every crossing (``make crossings``).
+   * - Q1
+     - The bias row allows a start of 1.5 us, and with six periods of BIASOK
+       high a flag at 1.5 us after release gives the first code at 5.1 us.
+     - major
+     - BIASOK must rise within 0.6 us of the release or supply ramp, so that
+       the release count sets the start.
+     - ``biasok_time`` at tt, ss and ff and ``biasok_time_mismatch`` with 20
+       samples each: 0.306 to 0.456 us and 0.288 to 0.505 us
+       (``signoff sim`` at commit b7c069d).
+   * - Q2
+     - The VDDA-late case of ``wake`` would miss 5 us if its first code were
+       timed from the release.
+     - major
+     - None needed. ``wake_first_code`` is taken from the first case alone,
+       and the second case counts false codes only.
+     - ``wake`` as defined (``benches/conversions.py``).
+   * - Q3
+     - A VDDA ramp slower than about 0.2 us from the flag's trip level to
+       3.0 V gives codes taken below 3.0 V.
+     - major
+     - As B1: the datasheet's power-up rule, no VDDA monitor.
+     - The datasheet's power-up rule; no bench.
+   * - Q4
+     - With PD falling within 60 to 100 ns before an edge, BIASOK rather
+       than the release count sets the start, one period later.
+     - minor
+     - None needed. The start is the seventh edge after the one that first
+       samples BIASOK high, at least 1.4 us after the flag, and the first
+       code then comes at most one period later than 4.05 us.
+     - The logic bench's edge-by-edge reference, with BIASOK late by 1.1
+       and 2.53 us.
+   * - Q5
+     - A BIASOK low pulse shorter than one period, between two edges, is
+       never sampled, so the conversion goes on.
+     - minor
+     - Not changed. The sequencer samples BIASOK on the clock, as before.
+     - No bench.
+   * - Q6
+     - A BIASOK fall in the last two periods reaches the sequencer after the
+       code has been published.
+     - minor
+     - Not changed. The synchroniser's two periods of latency are as
+       before.
+     - The logic bench's BIASOK fall in period 4.
