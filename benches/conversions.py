@@ -8,9 +8,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure.codes import ideal_code  # noqa: E402
 from measure.converter import crossings, judged_error, sampled_inputs, valid_codes  # noqa: E402
+from measure.holds import cm_recovery, first_conversions_cm, worst_first_cm  # noqa: E402
 from measure.wrdata import DataError, read_wrdata  # noqa: E402
 
 BITS = [f"v(d{k})" for k in range(8, -1, -1)]
+CM_LIMIT = 0.030
 
 
 def record(path="conversions.txt"):
@@ -46,13 +48,31 @@ def adc_dc():
 
 
 def wake(release):
-    _, _, codes, inputs = record()
+    time, columns, codes, inputs = record()
     report_codes(codes, inputs)
     if not codes:
         raise DataError("no valid code after the release")
     bad = sum(1 for (_, c), x in zip(codes, inputs) if x is None or abs(c - ideal_code(x)) > 1)
+    vddd = float(np.median(columns["v(vddd)"]))
+    vdda = float(np.max(columns["v(vdda)"]))
+    waves = (time, columns["v(xcore.soutp)"], columns["v(xcore.soutn)"], columns["v(vcm)"],
+             columns["v(xcore.sin)"], columns["v(xcore.p2e)"], columns["v(pd)"])
+    firsts = first_conversions_cm(*waves, 0.5 * vdda, 0.5 * vddd)
+    recoveries = cm_recovery(*waves, 0.5 * vdda, 0.5 * vddd, CM_LIMIT)
+    supplied = []
+    for (moment, errors), (_, recovery) in zip(firsts, recoveries):
+        up = float(np.interp(moment, time, columns["v(vdda)"])) > 0.9 * vdda
+        print(f"release at {moment * 1e6:.3f} us, VDDA {'up' if up else 'not up'}: SHA output CM last outside "
+              f"{CM_LIMIT * 1e3:.0f} mV at an MDAC sampling edge {recovery * 1e6:.3f} us after it (0: never); "
+              "first conversion's holds " + " ".join(f"{e * 1e3:+.1f}" for e in errors) + " mV")
+        if up:
+            supplied.append(recovery)
+    if not supplied:
+        raise DataError("no release with VDDA up in the record")
     print(f"t_valid_us = {(codes[0][0] - release) * 1e6:.4f}")
     print(f"bad_codes = {bad}")
+    print(f"first_cm_mv = {worst_first_cm(firsts) * 1e3:.3f}")
+    print(f"cm_recovery_us = {max(supplied) * 1e6:.4f}")
 
 
 def main():

@@ -27,11 +27,11 @@ rinn inn0 inn 100
 
 .control
 set num_threads=1
-save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
+save v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd) v(xcore.soutp) v(xcore.soutn) v(vcm) v(xcore.p2e)
 * steps of at most 5 ns between clock edges, which keep their own short steps
 tran 5n $&wake_end
 set wr_singlescale
 set wr_vecnames
-wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd)
+wrdata conversions.txt v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.sin) v(inp) v(inn) v(vdda) v(vddd) v(pd) v(xcore.soutp) v(xcore.soutn) v(vcm) v(xcore.p2e)
 .endc
 .end

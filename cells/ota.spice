@@ -4,12 +4,12 @@
 
 * bias from the 10 uA input
 xmpb0 ib ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA unit, long for output resistance of every copy
-xmpb1 vbnc ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into the NMOS cascode bias
-xmnbc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ splits the 1.0 V output floor between sink and cascode at ff, sinks still saturated at ss
+xmpb1 vbnc ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 40 uA into the NMOS cascode bias, so its 9 pF of cascode gates follow the bias within 0.2 us of a release
+xmnbc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=3 ad=2.44 as=2.44 pd=19.12 ps=19.12 $ 40 uA; splits the 1.0 V output floor between sink and cascode at ff, sinks still saturated at ss
 xmpb2 vbnr ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into the NMOS reference diode
 xmnbr vbnr vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS reference for the PMOS cascode bias
-xmnbs vbpc vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the PMOS cascode bias
-xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=3 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ diode at the cascodes' length; its Vsg splits the 1.0 V under VDDA 3.0 V between fold sources and cascodes at ff
+xmnbs vbpc vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 40 uA out of the PMOS cascode bias, so its 10 pF of cascode gates follow the bias within 0.2 us of a release
+xmpbc vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=4.18 pd=31.12 ps=31.12 $ diode at the cascodes' length, 40 uA; its Vsg splits the 1.0 V under VDDA 3.0 V between fold sources and cascodes at ff
 
 * PMOS input pair with its tail and the current switch
 xmpt ps ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=600 l=4 ad=87 as=90 pd=300.58 ps=310.58 $ 300 uA tail, shared by both pairs through the switch; 4 um, so its current moves less with the input CM at VDDA 3.0 V and 105 C
@@ -89,9 +89,9 @@ xmtn2 cmt2 vdnp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 p
 * slow CM trim loop, integrates the residual error onto the fast loop's reference
 xms1 vt sx cst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses the output CM
 xms2 cra vcm cst2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ compares with vcm
-xrs12 cst1 cst2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm; the sense node carries only the CM error, so little range is needed
-xmst1 cst1 vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 3 uA tail
-xmst2 cst2 vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 3 uA tail
+xrs12 cst1 cst2 vss sky130_fd_pr__res_high_po w=0.35 l=64.5 $ 60 kohm keeps the integrator's transconductance at that of 3 uA tails and 20 kohm
+xmst1 cst1 vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 12 uA tail, so the integrator slews at 8 V/us when it leaves power-down at VDDA
+xmst2 cst2 vbnr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 12 uA tail, so the integrator slews at 8 V/us when it leaves power-down at VDDA
 xmpsa cra cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load
 xmpsb vt cra vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load, output into the integrator
 xct vt vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, the slow loop's integrator

@@ -10,9 +10,10 @@ changed CM control, which read only the specification and the changed plan
 before the change was built, rows W1 to W9 from the review of the landed
 specification, row M1 from the mismatch run of the bias flag, row H1 from the SHA output
 CM at the hot crossings, rows B1 to B4 from the review of the lowered BIASOK
-trip, and rows Q1 to Q6 from the review of the sequencer's six-period BIASOK
-count. Both reviews read only the specification and the changed plan before
-the change landed. A run named in the
+trip, rows Q1 to Q6 from the review of the sequencer's six-period BIASOK
+count, and row R1 from the SHA output CM after a power-down release. Both
+reviews read only the specification and the changed plan before the change
+landed. A run named in the
 last column is one that the project makes itself; where it is not yet built or
 not yet met, the column says so and the item stands in ``signoff/pending``.
 
@@ -532,3 +533,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - Not changed. The synchroniser's two periods of latency are as
        before.
      - The logic bench's BIASOK fall in period 4.
+   * - R1
+     - After a PD release at ss the SHA output CM returned within 30 mV only
+       2.05 us later, one period before the first sample.
+     - major
+     - Cascode bias branches and trim integrator tails at four times the
+       current (``doc/failures/release-cm-recovery.rst``).
+     - ``wake_first_cm`` and ``wake_cm_recovery`` at tt, ss and ff, with
+       mismatch samples.

@@ -16,7 +16,7 @@ set rows [list \
     [list \
         [mos n xmnc1 20 3 [pairs foldnp [repeat 12 vbnc outp]] vss] \
         [mos n xmnc2 20 3 [pairs foldnn [repeat 12 vbnc outn]] vss] \
-        [mos n xmnbc 2.1 3 {vbnc {vbnc vss}} vss] \
+        [mos n xmnbc 4.2 3 {{vbnc vbnc} {vss vbnc vss}} vss] \
         [mos n xmncd 10 2.5 [pairs vss [repeat 5 cmo cmx]] vss] \
         [cap xccp 17.17 outp vss] \
         [cap xccn 17.17 outn vss]] \
@@ -33,15 +33,15 @@ set rows [list \
         [mos n xms2 5 1 {{vcm vcm} {cst2 cra cst2}} vss] \
         [mos n xmr1 4 1 {vt {crt1 cr}} vss] \
         [mos n xmr2 4 1 {vcm {crt2 cs}} vss] \
-        [mos n nbias 4 1 {{vbnr vbnr} {vbnr vss vbpc}} vss] \
+        [mos n nbias 4 1 {{vbnr vbnr vbnr vbnr vbnr} {vbnr vss vbpc vss vbpc vss}} vss] \
         [mos n trimtail 1.2 1 {{vbnr vbnr} {crt1 vss crt2}} vss] \
-        [mos n sensetail 1.2 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
+        [mos n sensetail 4.8 1 {{vbnr vbnr} {cst1 vss cst2}} vss] \
         [mos n hold1 4 0.5 {{rst rst_b rst rst_b} {cmd1 cmd1 cmt1 cmt1 cmd1}} vss] \
         [mos n hold2 4 0.5 {{rst rst_b rst rst_b} {cmd2 cmd2 cmt2 cmt2 cmd2}} vss] \
         [res rcm 13.1 {cmt1 cmd2} {cmd1 cmt2}] \
         [res rcmh 9.8 cmd2 cmd1] \
         [res rtrim 21 {trim_mid trim_mid} {crt1 crt2}] \
-        [res rsense 21.5 cst1 cst2] \
+        [res rsense 21.5 {cst1 rsense_b rsense_b} {rsense_a rsense_a cst2}] \
         [mos n npair 7.5 1 [pairs ns {inp foldpn inn foldpp inn foldpp inp foldpn
                                       inn foldpp inp foldpn inp foldpn inn foldpp} 1] vss] \
         [mos p ppair 11.25 1 [pairs ps [list {*}[repeat 4 vsw tsw] \
@@ -55,7 +55,7 @@ set rows [list \
     [list \
         [mos p mirror 15 2 [pairs vdda [repeat 5 ib foldpp ib foldpn]] vdda] \
         [mos p xmpt 15 4 [pairs vdda [repeat 20 ib ps]] vdda] \
-        [mos p pbias 5 2 [pairs vdda {ib ib ib vbnc ib vbnr}] vdda] \
+        [mos p pbias 5 2 [pairs vdda {ib vbnc ib vbnc ib ib ib vbnr ib vbnc ib vbnc}] vdda] \
         [mos p xmpdt 10 4 [pairs vdda [repeat 4 ib dps]] vdda] \
         [mos p xmpfix 13 2 {{ib ib ib} {vdda vfc vdda vfc}} vdda] \
         [mos p trimload 3 2 {{cra cra} {cra vdda vt}} vdda] \
@@ -73,7 +73,7 @@ set rows [list \
         [mos p xmpc1 25 3 [pairs foldpp [repeat 12 vbpc outp]] vdda] \
         [mos p xmpc2 25 3 [pairs foldpn [repeat 12 vbpc outn]] vdda] \
         [mos p xmpsc 25 3 [pairs stx [repeat 6 vbpc stg]] vdda] \
-        [mos p xmpbc 3.6 3 {vbpc {vbpc vdda}} vdda] \
+        [mos p xmpbc 7.2 3 {{vbpc vbpc} {vdda vbpc vdda}} vdda] \
         [cap xct 27 vt vss] \
         [mos n xmsrn 1 0.5 {rst {senp sx}} vss] \
         [cap xcsw 10 vsw vss] \

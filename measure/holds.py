@@ -112,3 +112,72 @@ def input_hold(time, columns, warm_up=1):
     differential = columns["v(inp)"] - columns["v(inn)"]
     sampled = window_mean(time, differential, edge - SAMPLE_LEAD - SAMPLE_WINDOW, edge - SAMPLE_LEAD)
     return float(held), sampled
+
+
+def first_conversions(time, sample, hold_end, pd, threshold, pd_threshold, holds=HOLDS):
+    """Hold ends from every PD release to the last hold of its first conversion.
+
+    A release is a fall of pd through pd_threshold. Its first conversion starts
+    at the first input sample (sample falls through threshold) after it, and
+    its holds end at the next holds falls of hold_end. Every one of them must
+    come before pd rises again. Returns (release time, hold ends from the
+    release on, number of them that belong to the first conversion) for every
+    release.
+    """
+    releases = crossings(time, pd, pd_threshold, rising=False)
+    if releases.size == 0:
+        raise DataError("no power-down release in the record")
+    stops = crossings(time, pd, pd_threshold, rising=True)
+    samples = crossings(time, sample, threshold, rising=False)
+    ends = crossings(time, hold_end, threshold, rising=False)
+    result = []
+    for release in releases:
+        later_stops = stops[stops > release]
+        limit = later_stops[0] if later_stops.size else time[-1]
+        own = samples[(samples > release) & (samples < limit)]
+        if own.size == 0:
+            raise DataError(f"no input sample after the release at {release:g} s")
+        first = ends[(ends > own[0]) & (ends < limit)][:holds]
+        if first.size < holds:
+            raise DataError(f"the first conversion after the release at {release:g} s has "
+                            f"{first.size} hold ends, {holds} expected")
+        before = ends[(ends > release) & (ends < own[0])]
+        result.append((float(release), np.concatenate((before, first)), holds))
+    return result
+
+
+def cm_at(time, outp, outn, vcm, ends):
+    """Output CM error, the mean of the two outputs less VCM, just ahead of each hold end."""
+    return np.array([0.5 * (value_at(time, outp, end - HOLD_LEAD) + value_at(time, outn, end - HOLD_LEAD))
+                     - value_at(time, vcm, end - HOLD_LEAD) for end in ends])
+
+
+def first_conversions_cm(time, outp, outn, vcm, sample, hold_end, pd, threshold, pd_threshold, holds=HOLDS):
+    """Output CM error at each hold end of the first conversion after every PD release.
+
+    Returns (release time, errors) for every release, as first_conversions
+    finds them.
+    """
+    return [(release, cm_at(time, outp, outn, vcm, ends[-count:]))
+            for release, ends, count in first_conversions(time, sample, hold_end, pd, threshold, pd_threshold, holds)]
+
+
+def cm_recovery(time, outp, outn, vcm, sample, hold_end, pd, threshold, pd_threshold, band, holds=HOLDS):
+    """Time from each PD release to its last hold end with an output CM error outside band.
+
+    The hold ends judged run from the release to the last hold of its first
+    conversion. A release with none outside the band recovers at once (0).
+    Returns (release time, recovery time) for every release.
+    """
+    result = []
+    for release, ends, _ in first_conversions(time, sample, hold_end, pd, threshold, pd_threshold, holds):
+        outside = ends[np.abs(cm_at(time, outp, outn, vcm, ends)) > band]
+        result.append((release, float(outside[-1] - release) if outside.size else 0.0))
+    return result
+
+
+def worst_first_cm(firsts):
+    """Largest absolute CM error over the first conversions of first_conversions_cm."""
+    if not firsts:
+        raise DataError("no first conversion to judge")
+    return max(float(np.max(np.abs(errors))) for _, errors in firsts)

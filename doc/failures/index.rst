@@ -51,3 +51,4 @@ Each note records one failure met while designing adc9, its cause and its fix.
    loop-reset-operating-point
    sha-cm-hot-input-hold
    vdda-return-cm-excursion
+   release-cm-recovery
