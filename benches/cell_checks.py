@@ -32,8 +32,8 @@ CROSSING_BENCHES = {
                    "and the comparators' kick on the SHA output CM"),
     "adc_dc": ("signoff/crossings/adc.toml", "whole converter: code error at DC levels near full scale and near "
                "the RSD thresholds, for each input CM"),
-    "wake": ("signoff/crossings/adc.toml", "whole converter: first valid code after power-down release, and "
-             "wrong codes with VDDA late"),
+    "wake": ("signoff/crossings/adc.toml", "whole converter: first valid code after power-down release, "
+             "wrong codes with VDDA late, and the SHA output CM from each release through its first conversion"),
     "comp_check": ("signoff/crossings/adc.toml", BENCHES["comp_check"]),
     "lvlshift_delay": ("signoff/crossings/adc.toml", BENCHES["lvlshift_delay"]),
     "clkgen_check": ("signoff/crossings/adc.toml", BENCHES["clkgen_check"]),
@@ -42,8 +42,9 @@ CROSSING_BENCHES = {
                 "and input against residue switch overlap"),
 }
 CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_low", "ss_cold_r5", "ss_passive_low", "ff_passive_high"]
-# benches that also run at the other crossings of VDDA and temperature with each process
-EVERY_CROSSING = ("sha_cm", "ota_cm_dc")
+# benches that also run at the other crossings of VDDA and temperature with each process:
+# the SHA output CM in conversions and after a release, and the CM feed-forward
+EVERY_CROSSING = ("sha_cm", "ota_cm_dc", "wake")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 COUNTS = ("decision_errors", "errors")
 FLAGS = ("pd_ok", "pd_powerup_ok", "pd_vddd_loss_ok")
@@ -210,7 +211,8 @@ def crossings():
         lines.append(f"   * - ``{corner['name']}``")
         lines += [f"     - {x}" for x in (corner["process"], f"{corner['vdd']:.1f}", corner["params"]["vddd"],
                                          corner["temp"], corner.get("res", "typical"))]
-    lines += ["", f"Every bench runs at {', '.join(CROSSINGS)}, and {' and '.join(EVERY_CROSSING)} at every",
+    every_bench = f"{', '.join(EVERY_CROSSING[:-1])} and {EVERY_CROSSING[-1]}"
+    lines += ["", f"Every bench runs at {', '.join(CROSSINGS)}, and {every_bench} at every",
               "crossing. A run fails as a cell check does, and also when a row of the specification",
               "that its bench carries is missed at the crossing.", ""]
     for bench, results in all_results.items():
