@@ -69,20 +69,37 @@ def netlists(config=ROOT / "signoff" / "adc.toml"):
     return f"with the extracted netlists of the drawn blocks ({names}) and the other blocks on their schematics"
 
 
-def missed_rows(output):
-    """The rows that signoff sim's output reports as missed."""
-    return [line.strip() for line in output.splitlines() if line.startswith("row ") and ", missed" in line]
+def table_rows(text):
+    """Rows of the table that signoff sim leaves in spec/table.md, split into
+    (failed, stretch rows missed).
 
-
-def judge(log, returncode, output=""):
-    """Figures of one run and the reasons it failed.
-
-    output is what signoff sim printed; a row it reports as missed fails the run.
+    A row fails unless its status is met or measured. A stretch row gates
+    nothing, so a stretch row that is missed is listed apart. A bench that
+    carries no row leaves the header alone. A table without its header, or a
+    row without all eight cells, fails.
     """
+    failed, stretch = [], []
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| Row |") or not lines[1].startswith("|---"):
+        return ["signoff's table has no header"], []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            failed.append(f"unreadable table row: {line.strip()}")
+            continue
+        about, limit, worst, unit, where, _, _, status = cells
+        if status.startswith(("met", "measured")):
+            continue
+        text = f"{about}: {worst} {unit} ({limit}) at {where}, {status}"
+        (stretch if "(stretch)" in status else failed).append(text)
+    return failed, stretch
+
+
+def judge(log, returncode):
+    """Figures of one run's logs and the reasons it failed; the rows are judged from signoff's table."""
     figures, failures = {}, []
     if returncode != 0:
         failures.append(f"signoff sim exited with {returncode}")
-    failures += missed_rows(output)
     if log is None:
         return figures, failures + ["no run.log"]
     for line in log.splitlines():
@@ -116,11 +133,20 @@ def read_logs(folder):
     return text + post.read_text(errors="replace") if post.exists() else text
 
 
-def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
-    """Start one signoff sim per corner, all at once, and judge each run."""
+def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT, reuse=False):
+    """Start one signoff sim per corner, all at once, and judge each run.
+
+    The rows are judged from the table that each signoff sim leaves. With
+    reuse, no simulation runs: the folders of an earlier run are judged again,
+    whose exit status is not known, and a folder without a table fails.
+    Returns, for each corner, (figures, failures, stretch rows missed).
+    """
     processes = {}
     for corner in corners:
         out = out_root / f"{bench}-{corner}"
+        if reuse:
+            processes[corner] = (None, out)
+            continue
         # nominal runs only: the mismatch rows have their own records
         command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                    "--out", str(out)]
@@ -128,20 +154,27 @@ def run_bench(bench, config="signoff/adc.toml", corners=CORNERS, out_root=OUT):
                                               stderr=subprocess.STDOUT, text=True), out)
     results = {}
     for corner, (process, out) in processes.items():
-        output, _ = process.communicate()
+        returncode = 0
+        if process is not None:
+            process.communicate()
+            returncode = process.returncode
         folders = sorted(path.parent for path in out.glob(f"spec/{bench}/*/run.log"))
         if len(folders) <= 1:
-            results[corner] = judge(read_logs(folders[0]) if folders else None, process.returncode, output)
+            figures, failures = judge(read_logs(folders[0]) if folders else None, returncode)
         else:
             # one run for each at-point: name its figures after the point
             figures, failures = {}, []
             for folder in folders:
                 point = folder.name[len(corner) + 1:]
-                found, missed = judge(read_logs(folder), process.returncode, "")
+                found, missed = judge(read_logs(folder), returncode)
                 figures.update({f"{name} ({point})": value for name, value in found.items()})
                 failures += [f"{point}: {reason}" for reason in missed]
-            failures += missed_rows(output)
-            results[corner] = (figures, list(dict.fromkeys(failures)))
+        table_file = out / "spec" / "table.md"
+        if table_file.exists():
+            missed, stretch = table_rows(table_file.read_text(errors="replace"))
+        else:
+            missed, stretch = ["signoff left no table"], []
+        results[corner] = (figures, list(dict.fromkeys(failures + missed)), stretch)
         state = "failed" if results[corner][1] else "passed"
         print(f"{bench} at {corner}: {state}", flush=True)
     return results
@@ -167,6 +200,11 @@ def table(bench, results, about, corners=CORNERS):
             lines.append("")
     if not any(results[corner][1] for corner in corners):
         lines += ["Passed at every corner.", ""]
+    for corner in corners:
+        stretch = results[corner][2]
+        if stretch:
+            lines.append(f"Stretch aim missed at {corner}, which gates nothing: " + "; ".join(stretch) + ".")
+            lines.append("")
     return lines
 
 
@@ -191,18 +229,20 @@ def crossing_corners(config=ROOT / "signoff" / "crossings" / "adc.toml"):
         return tomllib.load(handle).get("corner", [])
 
 
-def crossings():
+def crossings(reuse=False):
     revision = commit()
-    print(f"crossings at {revision}", flush=True)
+    print(f"crossings at {revision}{' from the folders of an earlier run' if reuse else ''}", flush=True)
     out = ROOT / "build" / "crossings"
     corners = crossing_corners()
     every = [corner["name"] for corner in corners]
     lists = {bench: every if bench in EVERY_CROSSING else CROSSINGS for bench in CROSSING_BENCHES}
-    all_results = {bench: run_bench(bench, config, lists[bench], out)
+    all_results = {bench: run_bench(bench, config, lists[bench], out, reuse)
                    for bench, (config, _) in CROSSING_BENCHES.items()}
     lines = ["Crossings", "=========", "",
              ".. Generated by make crossings (benches/cell_checks.py). Do not edit by hand.", "",
-             f"These figures come from ``make crossings`` at commit {revision}, {netlists()}.",
+             f"These figures come from ``make crossings`` at commit {revision}, {netlists()}."
+             + (" The runs' folders were judged again by ``benches/cell_checks.py crossings --reuse``"
+                f" at commit {revision}, with no new simulation." if reuse else ""),
              "Each block's shortest bench runs through ``signoff sim`` at the crossings of the",
              "specification's ranges that ``signoff/crossings/adc.toml`` adds to the corners:",
              "", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Process",
@@ -213,8 +253,9 @@ def crossings():
                                          corner["temp"], corner.get("res", "typical"))]
     every_bench = f"{', '.join(EVERY_CROSSING[:-1])} and {EVERY_CROSSING[-1]}"
     lines += ["", f"Every bench runs at {', '.join(CROSSINGS)}, and {every_bench} at every",
-              "crossing. A run fails as a cell check does, and also when a row of the specification",
-              "that its bench carries is missed at the crossing.", ""]
+              "crossing. A run fails as a cell check does, and also when a row that its bench",
+              "carries is not met in the table that ``signoff sim`` leaves; a stretch row that is",
+              "missed is listed apart and fails nothing.", ""]
     for bench, results in all_results.items():
         lines += table(bench, results, CROSSING_BENCHES[bench][1], lists[bench])
     return finish(ROOT / "doc" / "crossings.rst", lines, all_results, lists)
@@ -232,8 +273,10 @@ def finish(doc, lines, all_results, corners):
 def main():
     if sys.argv[1:] == ["crossings"]:
         return crossings()
+    if sys.argv[1:] == ["crossings", "--reuse"]:
+        return crossings(reuse=True)
     if sys.argv[1:]:
-        raise SystemExit("usage: cell_checks.py [crossings]")
+        raise SystemExit("usage: cell_checks.py [crossings [--reuse]]")
     return cell_checks()
 
 

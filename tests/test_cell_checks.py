@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from cell_checks import judge, netlists  # noqa: E402
+from cell_checks import judge, netlists, table_rows  # noqa: E402
 
 LOG = """Doing analysis at TEMP = 27.000000
 t_rise              =  6.65e-10 targ=  2.1e-07 trig=  2.1e-07
@@ -37,11 +37,27 @@ def test_judge_fails_a_missing_log_and_a_garbled_figure():
     assert judge(LOG.replace("0.12", "nan"), 0)[1]
 
 
-def test_judge_fails_a_row_that_signoff_reports_missed():
-    output = "row mdac_settling, missed on the schematic: 81.2 ns (at most 70) at ss_hot\n"
-    _, failures = judge(LOG, 0, output)
-    assert len(failures) == 1 and "mdac_settling" in failures[0]
-    assert judge(LOG, 0, "row mdac_settling, met on the schematic: 33.1 ns\n")[1] == []
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+MET = "| MDAC residue within 1 mV | at most 70 | 33.1 | ns | ss_hot | 33.1 | 33.1 | met on the schematic |\n"
+MISSED = "| MDAC residue within 1 mV | at most 70 | 81.2 | ns | ss_hot | 81.2 | 81.2 | missed on the schematic |\n"
+STRETCH = "| SHA output CM within 10 mV | at most 10 | 21.759 | mV | ss_hot vicm=2.0 | 3.6 | 21.759 | missed on the schematic (stretch) |\n"
+
+
+def test_table_rows_fail_a_missed_row_and_list_a_missed_stretch_row_apart():
+    assert table_rows(HEADER + MET) == ([], [])
+    assert table_rows(HEADER) == ([], [])
+    for text in (HEADER + MISSED + STRETCH, HEADER + STRETCH + MISSED):
+        failed, stretch = table_rows(text)
+        assert len(failed) == 1 and "81.2 ns" in failed[0]
+        assert len(stretch) == 1 and "21.759 mV" in stretch[0]
+    failed, _ = table_rows(HEADER + MET.replace("met on the schematic", "failed: the run crashed"))
+    assert len(failed) == 1
+
+
+def test_table_rows_fail_a_missing_header_and_a_garbled_row():
+    assert table_rows("")[0]
+    assert table_rows(MET)[0]
+    assert table_rows(HEADER + "| only | three | cells |\n")[0]
 
 
 def test_the_record_names_the_drawn_blocks_that_the_configuration_gives(tmp_path):
