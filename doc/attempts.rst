@@ -183,8 +183,10 @@ the 2.0 V output at 2.5 V. Attempts 1 to 5 ran scratch copies of
    ff. The row is met, and this core was taken. The OTA grows from 74,825 to
    105,190 um2. ``make crossings`` at commit c487b64, with the levels and
    comparators drawn: 67.15 dB at ff_hot_low at 0.5 V and 67.82 dB at 2.5 V,
-   73.72 dB or more at the other five crossings. The crossing stays in
-   ``signoff/pending``.
+   73.72 dB or more at the other five crossings. With the cores of commits
+   b51bada and 24d96ef, ``make crossings`` at commit 667a228: 67.24 dB at
+   0.5 V and 68.55 dB at 2.5 V, 73.33 dB or more at the other five. The
+   crossing stays in ``signoff/pending``.
 
 The bias core in N diffusion of attempts 3 and 5 held the ff current to 1.4
 times tt and gave 72.9 dB at ff, but the specification names res_high_po for
@@ -269,7 +271,10 @@ the replica.
     input and detector tails at 4 um length and the hold-phase CMFB
     degeneration at 9 kohm. ``signoff sim signoff/ota.toml ota_cm_dc --corner
     tt,ff --samples 20``: 4.25 to 19.27 mV over the 40 samples, 5.03 and
-    5.23 mV nominal. The row is met.
+    5.23 mV nominal. The row is met. With the cascode biases and trim tails
+    of commit 24d96ef (``doc/failures/release-cm-recovery.rst``) the CI run
+    of that commit gave 4.35 to 18.33 mV over the 40 samples, 5.68 and
+    5.61 mV nominal.
 
 sha_output_cm_margin (at most 24 mV)
 ------------------------------------

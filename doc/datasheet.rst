@@ -174,8 +174,8 @@ and the sequencer adds the nine decisions. The MDAC's reference decoder holds
 each decision from the comparators' latch edge until the amplify phase ends,
 because the comparators reset at the falling edge while the SHA still samples
 the residue. No reference select then moves within 2.5 ns of the SHA's
-residue sampling edge at any corner (CI run of commit 2dff525), or within
-1.8 ns at the crossings (``latch_edge``, ``make crossings`` at c487b64). The code of a conversion appears on
+residue sampling edge at any corner (CI run of commit 24d96ef), or within
+1.87 ns at the crossings (``latch_edge``, ``make crossings`` at 667a228). The code of a conversion appears on
 D at the rising edge that starts period 0 of the next one, 1.9 us after its
 input was sampled, and VALID is high for that one period. Conversions follow
 one another without a gap, so you read D on the falling edge of CLK while VALID
@@ -187,11 +187,16 @@ starts from zero. Its flag BIASOK has a static trip at about 45% of the final
 core current (40 to 47% over tt, ss and ff), low enough that mismatch cannot
 move it past the final current. In a start from zero the core current
 overshoots, and BIASOK rises only once it has passed its final value, 0.36,
-0.46 and 0.31 us after the release at tt, ss and ff (``bias_start`` at commit
-4cb6bf2). The sequencer waits for ten clock periods after the release and for
-BIASOK to have been high for two, then converts, so the first VALID comes
-4.05 us after the release. With VDDA absent BIASOK stays low and no VALID is
-given. PD may be asserted in any period, and a conversion cut short gives no
+0.46 and 0.31 us after the release at tt, ss and ff (``bias_start`` in the CI
+run of commit 24d96ef). The sequencer waits for ten clock periods after the
+release and for BIASOK to have been high for six, then converts, so the first
+VALID comes 4.05 us after the release. The amplifiers' CM loops bring the
+SHA's output CM within 30 mV of VCM 1.05 us after the release at tt and ss and
+0.65 us at ff, before the first sample, which comes 2.1 to 2.3 us after the
+release by the phase of CLK, and the first conversion's holds stay within
+9.9 mV (``wake``, same run). With VDDA absent BIASOK stays low and no VALID is
+given; after VDDA returns the first sample comes about 1.5 us after BIASOK
+rises. PD may be asserted in any period, and a conversion cut short gives no
 code.
 
 Keep PD high while VDDD and VDDA come up, until both are within their
@@ -203,10 +208,10 @@ on too low a supply. A VDDA ramp after the release was simulated only as a
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of commit 2dff525 (``.ci/run`` in a fresh clone,
-``signoff run`` with SIGNOFF PASS for ``signoff/adc.toml``, ``sha.toml``,
-``mdac.toml`` and ``comp.toml``, and SIGNOFF OPEN for ``signoff/ota.toml`` on
-one row of the project's own), worst over each row's conditions. The Source
+Every figure is from the CI run of commit 24d96ef (``.ci/run`` in a fresh clone,
+``signoff run`` with SIGNOFF PASS for ``signoff/adc.toml``, ``ota.toml``,
+``sha.toml``, ``mdac.toml`` and ``comp.toml``), worst over each row's
+conditions and, for a row with samples, over its samples. The Source
 column says what was simulated. Extracted means the whole converter, a level
 or a block with the extracted netlists of the drawn OTA core, SHA and MDAC
 levels and comparators, and the other blocks from their schematics. Model
@@ -231,28 +236,28 @@ means the real-number model fitted at that corner from such runs.
      - extracted
    * - SNDR
      - 100.2 kHz, -0.5 dBFS, 4096 samples
-     - 54.90 dB
-     - 54.60 dB
-     - 54.41 dB
+     - 54.85 dB
+     - 54.79 dB
+     - 54.39 dB
      - 49 dB
      - model
    * - ENOB
      - as SNDR
-     - 8.83 bit
-     - 8.78 bit
-     - 8.75 bit
+     - 8.82 bit
+     - 8.81 bit
+     - 8.74 bit
      -
      - model
    * - DNL, INL
      - ramp of 16,384 conversions
-     - 0.25, 0.32 LSB
-     - 0.34, 0.40 LSB
-     - 0.41, 0.45 LSB
+     - 0.25, 0.36 LSB
+     - 0.28, 0.34 LSB
+     - 0.35, 0.47 LSB
      -
      - model
    * - DNL under mismatch
      - 10 fixed-seed samples at tt
-     - 0.18 to 0.34 LSB
+     - 0.15 to 0.25 LSB
      -
      -
      - 0.5 LSB (stretch)
@@ -267,132 +272,160 @@ means the real-number model fitted at that corner from such runs.
    * - Input-referred noise
      - estimate, see Noise
      - 299 uV
-     - 249 uV
-     - 355 uV
+     - 248 uV
+     - 356 uV
      -
      - model
    * - SHA output CM error, every hold of back-to-back conversions
-     - ADC input CM 0.5 to 2.5 V, 125 mV steps and a 0.5 to 2.5 V jump,
-       with a +0.95 V differential input
-     - 7.7 mV
-     - 12.0 mV
+     - ADC input CM 0.5 to 2.5 V, 250 mV steps and a 0.5 to 2.5 V jump,
+       each level at +0.985 V and then -0.985 V differential
+     - 10.1 mV
      - 12.4 mV
+     - 10.4 mV
      - 30 mV (24 mV own row)
+     - extracted
+   * - SHA output CM error in the first conversion after a PD release
+     - bias from zero; every hold, after each of the two releases of ``wake``
+     - 4.5 mV
+     - 9.9 mV
+     - 5.4 mV
+     - 30 mV (own row)
+     - extracted
+   * - PD release to the SHA output CM within 30 mV, to stay
+     - bias from zero, VDDA up
+     - 1.05 us
+     - 1.05 us
+     - 0.65 us
+     - 1.5 us (own row)
      - extracted
    * - Reference select edge to the SHA's residue sampling edge
      - every amplify phase of a conversion
-     - 2.57 ns
-     - 2.69 ns
-     - 2.52 ns
+     - 2.56 ns
+     - 2.71 ns
+     - 2.54 ns
      - 1 ns (own row)
      - extracted
    * - Comparators' kick on the SHA output CM
      - from the CLK rise to the MDAC's sampling edge
-     - 0.52 mV
-     - 0.51 mV
-     - 0.84 mV
+     - 0.48 mV
+     - 0.44 mV
+     - 0.62 mV
      - 1.36 mV (own row)
      - extracted
    * - SHA hold error at the MDAC's sampling edge
      - 0.95 V input at input CM 2.5 V, 45% hold, against the hold settled
-     - 0.140 mV
-     - 0.110 mV
-     - 0.033 mV
+     - 0.063 mV
+     - 0.083 mV
+     - 0.004 mV
      - 1 mV (own row)
      - extracted level
    * - SHA held output against the sampled input
      - every hold of ``sha_cm``
-     - 1.21 mV
-     - 1.09 mV
-     - 1.00 mV
+     - 1.75 mV
+     - 1.55 mV
+     - 1.52 mV
      - reported
      - extracted
    * - MDAC settling to 1 mV
      - 2 V differential input step
-     - 28.8 ns
-     - 37.1 ns
-     - 22.4 ns
+     - 25.1 ns
+     - 35.2 ns
+     - 19.9 ns
      - 70 ns
      - extracted
    * - MDAC closed-loop gain error
      - residues of +-0.24 V, loaded by the SHA
-     - 0.043%
-     - 0.031%
+     - 0.041%
+     - 0.023%
      - 0.047%
      - 0.1% (own row)
      - extracted level
    * - CM loop phase margin, lower of two breaks
      - SHA, hold and reset
-     - 64.1 deg
-     - 63.6 deg
-     - 64.1 deg
+     - 60.1 deg
+     - 59.8 deg
+     - 60.1 deg
      - 45 deg
      - extracted
    * - CM loop phase margin, lower of two breaks
      - MDAC, amplify and reset
-     - 61.4 deg
-     - 60.4 deg
-     - 61.4 deg
+     - 55.9 deg
+     - 55.5 deg
+     - 56.1 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - SHA, hold
-     - 66.7 deg
-     - 67.5 deg
-     - 66.6 deg
+     - 67.4 deg
+     - 67.1 deg
+     - 67.8 deg
      - 45 deg
      - extracted
    * - Differential loop phase margin
      - MDAC, amplify
-     - 69.9 deg
-     - 70.9 deg
-     - 69.4 deg
+     - 70.4 deg
+     - 70.4 deg
+     - 70.3 deg
      - 45 deg
      - extracted
    * - OTA DC gain in hold, outputs at rest
      - OTA input CM 0.5 to 2.5 V
-     - 79.0 dB
-     - 79.9 dB
-     - 75.6 dB
+     - 78.7 dB
+     - 79.4 dB
+     - 75.7 dB
      - 69 dB (own row)
      - extracted core
    * - OTA DC gain in hold, outputs at 1.0 and 2.0 V
      - OTA input CM 0.5 to 2.5 V
-     - 76.9 dB
-     - 78.7 dB
-     - 69.5 dB
+     - 76.6 dB
+     - 78.2 dB
+     - 69.8 dB
      - 69 dB (own row)
      - extracted core
    * - CM feed-forward error in hold, DC
      - OTA input CM 0.5 to 2.5 V
-     - 7.1 mV
-     - 6.5 mV
-     - 8.2 mV
+     - 5.7 mV
+     - 4.1 mV
+     - 5.6 mV
      - 24 mV (own row)
      - extracted core
    * - CM feed-forward error, 20 fixed-seed samples
      - OTA input CM 0.5 to 2.5 V
-     - 6.6 to 28.1 mV
+     - 5.3 to 17.8 mV
      -
-     - 6.8 to 28.0 mV
-     - 24 mV (own row, not met)
+     - 4.3 to 18.3 mV
+     - 24 mV (own row)
      - extracted core
    * - OTA offset sigma, 30 samples
      - OTA input CM 0.5 / 1.5 / 2.5 V
-     - 1.80 / 1.58 / 2.05 mV
+     - 1.80 / 1.70 / 1.99 mV
      -
      -
      - 3 mV
      - extracted core
    * - Bias start from zero to 1%
      - supply ramp or PD release
-     - 0.54 us
-     - 0.60 us
-     - 0.46 us
+     - 0.49 us
+     - 0.61 us
+     - 0.42 us
      - 1.5 us
      - schematic
+   * - BIASOK rise after release or supply ramp
+     - bias from zero; 20 fixed-seed samples
+     - 0.36 us; 0.33 to 0.38 us
+     - 0.46 us; 0.40 to 0.50 us
+     - 0.31 us; 0.29 to 0.32 us
+     - 0.6 us (own row)
+     - schematic
+   * - BIASOK low at the final bias current
+     - 40 fixed-seed samples
+     - 0 parts
+     - 0 parts
+     - 0 parts
+     - 0 (own row)
+     - schematic
    * - First valid code after PD release
-     - bias from zero
+     - bias from zero; and 3 fixed-seed samples at tt
      - 4.05 us
      - 4.05 us
      - 4.05 us
@@ -407,7 +440,7 @@ means the real-number model fitted at that corner from such runs.
      - extracted
    * - Supply power at 500 kS/s
      - analog core and logic buffers
-     - 7.92 mW
+     - 8.52 mW
      -
      -
      - 14 mW
@@ -449,12 +482,11 @@ means the real-number model fitted at that corner from such runs.
      - extracted
    * - Area of the drawn blocks
      - bounding boxes (Layout)
-     - OTA 105,190 um2, SHA 141,555 um2, MDAC 168,585 um2, comparator 18,712 um2
+     - OTA 127,442 um2, SHA 166,393 um2, MDAC 195,345 um2, comparator 18,712 um2
      -
      -
      - reported
      - layout
-
 
 The supply power counts the analog core, the level shifters and the logic
 output buffers on transistors. The sequencer runs as RTL in those benches, and
@@ -463,12 +495,12 @@ its own power is the OpenROAD estimate of the routed logic in the row below.
 Sequencer
 ---------
 
-The sequencer (``rtl/adc_seq.sv``) is synthesised to 168 cells of
-``sky130_fd_sc_hd`` (2,133 um2 without fill and taps) by the kit's stock
+The sequencer (``rtl/adc_seq.sv``) is synthesised to 181 cells of
+``sky130_fd_sc_hd`` (2,257 um2 without fill and taps) by the kit's stock
 OpenROAD flow, with the slow and fast corners repaired and timed with a 5%
 derate (``doc/flow.rst``). In the same CI run the layout routes with no
-violation, and the worst slack is 8.22 ns setup and 0.633 ns hold at the slow
-corner, 9.38 ns and 0.155 ns at the fast one. Its self-checking testbench runs
+violation, and the worst slack is 8.13 ns setup and 0.631 ns hold at the slow
+corner, 9.36 ns and 0.154 ns at the fast one. Its self-checking testbench runs
 it around the model and checks every code of a slow ramp, VALID, power-down in
 each period, late and dropping BIASOK and over-range at both ends, with no
 failure. The reset test in Icarus finds no unknown output.
@@ -492,7 +524,7 @@ adds a sample of that noise to every hold and every residue.
      - ff
    * - SHA hold, ``.noise``
      - 173 uV
-     - 139 uV
+     - 138 uV
      - 213 uV
    * - SHA hold with kT/C
      - 216 uV
@@ -500,56 +532,61 @@ adds a sample of that noise to every hold and every residue.
      - 258 uV
    * - MDAC residue, ``.noise``
      - 221 uV
-     - 179 uV
+     - 178 uV
      - 268 uV
    * - MDAC residue with kT/C
-     - 286 uV
+     - 287 uV
      - 240 uV
      - 337 uV
    * - Input-referred
      - 299 uV
-     - 249 uV
-     - 355 uV
+     - 248 uV
+     - 356 uV
 
 The input-referred figure is sigma_s^2 * 4/3 + sigma_m^2 / 3 under the root,
 with sigma_s the SHA's and sigma_m the MDAC's noise, because each later hold
 and residue is divided by a further gain of two. At ff it is above the
 300 uV that the plan budgeted, and the SNDR is still 54.4 dB. The figures are
-from the CI run of commit 2dff525, with the drawn levels' wiring on the OTAs.
+from the CI run of commit 24d96ef, with the drawn levels' wiring on the OTAs.
 
 Corners and crossings
 ---------------------
 
 The rows hold at tt (3.3 V, 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C, high
 resistors and capacitors) and ff (3.6 V, 1.98 V, 105 C, low). ``make crossings``
-runs each block's shortest bench and the converter's benches once at six
-crossings of these ranges (``doc/crossings.rst``, commit c487b64, with the
-drawn OTA, levels and comparators extracted). Every row that those benches
-carry holds at the six crossings, except the OTA's full-scale gain below.
-The record did not run ``sha_cm``, which steps the input CM across the whole
-range, and the SHA output CM row fails at ss, 105 C and VDDA 3.0 V
-(Limitations). Among the rows that were run, the closest are the SHA's output CM after the jump to
-2.5 V (26.98 mV at ss, 105 C), the code error (1 LSB at ff, 105 C and VDDA
-3.0 V at every input CM, and at ss, -40 C with VDDA 3.6 V at an input CM of
-0.5 V), the CM feed-forward error (23.58 mV at ff, 105 C and VDDA 3.0 V) and
-the MDAC's CM loop margin (57.1 deg at ff, -40 C). The MDAC settles in
-33.1 ns at worst, the first code comes 4.05 us after release, the reference
-selects keep 1.85 ns from the residue sampling edge, and the enables keep
-their setup. The OTA's full-scale gain, a row of the project's own, reads
-67.15 dB at ff, 105 C and VDDA 3.0 V and 73.7 dB or more at the other five.
+at commit 667a228 (``doc/crossings.rst``, the same circuit as the CI run of
+commit 24d96ef, with the drawn OTA, levels and comparators extracted) runs
+each block's shortest bench and the converter's benches at six crossings of
+these ranges, and ``sha_cm``, ``ota_cm_dc`` and ``wake`` at all twelve
+crossings of VDDA and temperature with tt, ss and ff transistors. Every row
+that those benches carry holds at every crossing where it ran, except the
+OTA's full-scale gain below. The SHA's output CM stays within 21.8 mV over
+the whole input CM range with inputs of both signs (ss, 105 C, VDDA 3.0 V,
+the hold of a -0.985 V input at ADC input CM 2.125 V), and within 20.8 mV
+after the jump from 0.5 to 2.5 V.
+After a PD release the SHA output CM is within 30 mV by 1.25 us at worst (ss,
+105 C) and the first conversion's holds within 11.3 mV, with the first code
+at 4.05 us. The closest of the other rows are the code error (1 LSB at ff,
+105 C and VDDA 3.0 V: code 3 for the middle of code 2 at an input CM of
+0.5 V and 508 for 509 at 2.5 V), the CM feed-forward error (16.8 mV at ff,
+105 C and VDDA 3.0 V) and the MDAC's CM loop margin (51.9 deg at ff, -40 C).
+The MDAC settles in 36.7 ns at worst, the reference selects keep 1.87 ns
+from the residue sampling edge, and the enables keep their setup. The OTA's
+full-scale gain, a row of the project's own, reads 67.24 dB at ff, 105 C and
+VDDA 3.0 V and 73.3 dB or more at the other five.
 The model was not run at the crossings.
 
 Curves
 ------
 
 The plots are generated by ``doc/plots/make_plots.py`` from the sign-off
-folder of the CI run of commit 2dff525.
+folder of the CI run of commit 24d96ef.
 
 .. image:: plots/sha_output_cm.png
 
 The SHA's output CM error at the MDAC's sampling edge, the worst of the nine
-holds of the conversion at each ADC input common mode, after a warm-up
-conversion. The comparators latch at the same edge, and their kickback adds
+holds of the two conversions at each ADC input common mode (+0.985 V and
+-0.985 V differential), after a warm-up conversion. The comparators latch at the same edge, and their kickback adds
 to the error read at that instant.
 
 .. image:: plots/cm_loop_margin.png
@@ -586,14 +623,14 @@ the nets still left between them.
      - Size
      - Area
    * - OTA core
-     - 356.6 x 296.5 um
-     - 105,190 um2
+     - 403.3 x 317.5 um
+     - 127,442 um2
    * - SHA level, its OTA included
-     - 479.3 x 295.3 um
-     - 141,555 um2
+     - 526.0 x 316.3 um
+     - 166,393 um2
    * - MDAC level, its OTA included
-     - 570.9 x 295.3 um
-     - 168,585 um2
+     - 617.6 x 316.3 um
+     - 195,345 um2
    * - Comparator, one of two
      - 76.2 x 248.5 um
      - 18,712 um2
@@ -609,15 +646,17 @@ the nets still left between them.
 The rest of the macro is not drawn. Its analog blocks (bias generator,
 reference ladder, clock generator, switch drivers, reference decoder and
 level shifters) hold about 2,250 um2 of gate area, which at the 7 to 14 times
-their gate area that the drawn blocks take (the OTA 6.6, the comparator 14)
-is about 16,000 to 32,000 um2. The sequencer is 2,133 um2 of standard cells,
-about 4,300 um2 placed at half density. Each level places its network in the lower part of its right side, under its
-wiring column, which leaves a corner of about 210 by 215 um free above the
-MDAC's network (about 120 by 215 um above the SHA's). The floorplan below
+their gate area that the drawn blocks take (the OTA 7.6 by the sum of W times L
+in ``cells/ota.spice``, the comparator 14)
+is about 16,000 to 32,000 um2. The sequencer is 2,257 um2 of standard cells,
+about 4,500 um2 placed at half density. Each level places its network in the
+lower part of its right side, under its wiring column, which leaves a corner
+of about 210 by 235 um free above the MDAC's network (about 120 by 235 um
+above the SHA's). The floorplan below
 places the two levels with the comparators between them, since the SHA's
 output runs to the MDAC's input and to both comparators, and the undrawn
 blocks in the MDAC level's free corner. Its estimated area, with a 10 um
-margin all round, is about 1,222 by 315 um, 0.39 mm2. This is a sketch from
+margin all round, is about 1,316 by 336 um, 0.44 mm2. This is a sketch from
 the drawn sizes, not a layout.
 
 ::
@@ -625,35 +664,38 @@ the drawn sizes, not a layout.
     +------------------------+--------+--------+---------------+----------+
     |                        |        |        |               | bias,    |
     |  SHA level             |  comp  |  comp  |  MDAC level   | ladder,  |
-    |  479 x 295 um          |  high  |  low   |  571 x 295 um | clkgen,  |
+    |  526 x 316 um          |  high  |  low   |  618 x 316 um | clkgen,  |
     |  (OTA core, wiring     |  76 x  |  76 x  |  (OTA core,   | drivers, |
     |  column, network       |  249   |  249   |  wiring       | refdec,  |
     |  lower right)          |  um    |  um    |  column)      | logic    |
     |                        |        |        |               +----------+
     |                        |        |        |               | network  |
     +------------------------+--------+--------+---------------+----------+
-      <--------------------------- about 1,202 um -------------------------->
+      <--------------------------- about 1,296 um -------------------------->
 
 Limitations
 -----------
 
-- At ff, 105 C and VDDA 3.0 V the OTA's full-scale gain is 67.15 dB, short
-  of its 69 dB row, which it meets at tt, ss and ff. At ff the converter
-  reads 3 for the level in the middle of code 2, 1 LSB off, at every input CM.
-- At ss, 105 C and VDDA 3.0 V the SHA's output CM leaves the specification's
-  30 mV in the hold of the sampled input for ADC input CM 2.0 to 2.375 V,
-  so the SHA output CM row is not met at that crossing.
-- With a +0.95 V differential input the SHA's output CM stays within the
-  24 mV of the project's own row but not within the 10 mV stretch aim at ss
-  and ff (12.0 and 12.4 mV). With a negative near-full-scale input the
-  stretch aim is missed at tt, ss and ff.
-- Under device mismatch BIASOK can stay low at the final bias current, and
-  such a part then gives no code at all. The wake-up figures of this
-  datasheet are without mismatch.
-- Under mismatch the CM feed-forward error leaves 24 mV in 2 of 40
-  fixed-seed samples at tt and ff (up to 28.1 mV). The SHA's output CM stays
-  within 30 mV in every one of 20 samples at tt and ff
-  (``doc/sha_cm_mismatch.rst``).
+- At ff, 105 C and VDDA 3.0 V the OTA's full-scale gain is 67.24 dB at an
+  OTA input CM of 0.5 V and 68.55 dB at 2.5 V, short of its 69 dB row, which
+  it meets at tt, ss and ff (``make crossings`` at commit 667a228).
+- The SHA's output CM stays within the 24 mV of the project's own row but not
+  within the 10 mV stretch aim at tt, ss and ff (10.1, 12.4 and 10.4 mV with
+  inputs of +0.985 V and -0.985 V).
+- Mismatch backs the wake-up in these runs only: ``bias_flag`` with 40
+  fixed-seed samples at each of tt, ss and ff gives BIASOK high at the final
+  bias current in every sample, ``bias_start`` with 20 samples at each corner
+  gives BIASOK within 0.50 us of the release, and ``wake`` converts three
+  seeds at tt alone (``wake_first_code_mismatch``, CI run of commit 24d96ef):
+  each gives its first code at 4.05 us and its SHA output CM within 30 mV
+  from 1.05 us after the release. Mismatch also gives the converter an offset
+  that no trim takes out yet: of those three first codes, one read 332 and
+  one 331 for an input that reads 333 without mismatch.
+- Under mismatch the CM feed-forward error stays within 18.3 mV in 20
+  fixed-seed samples at each of tt and ff. The SHA's output CM was run with
+  mismatch in ``sha_cm_ends`` (``doc/sha_cm_mismatch.rst``: 28.8 mV at worst
+  over 20 samples at each of tt and ff, against 30 mV) and in the three
+  ``wake`` seeds, not in ``sha_cm``.
 - The noise is an estimate from ``.noise`` and kT/C. The comparators' own noise
   and the latch offset are not in the model.
 - The bias generator, ladder, clock generator, switch drivers, reference

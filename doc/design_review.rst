@@ -168,8 +168,9 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        switches (33 and 9 kohm since
        ``doc/failures/sha-cm-hot-input-hold.rst``). The trim loop acts through a pair of its own
        (``doc/failures/cm-feedforward-miss.rst``).
-     - ``make cm-dc`` (``doc/ota_cm_dc.rst``, commit aedcdad): 7.2, 12.1 and
-       16.4 mV at ss, tt and ff against 24 mV, also the row
+     - ``make cm-dc`` at commit aedcdad: 7.2, 12.1 and 16.4 mV at ss, tt and
+       ff against 24 mV; at commit 24d96ef (``doc/ota_cm_dc.rst``) -2.8, -5.0
+       and -3.3 mV; also the row
        ``cm_feedforward_error`` of ``signoff/ota.toml``. ``sha_cm`` at ff,
        2.5 V point (2.25 to 2.5 V and the jump): 24.3 mV, and 24.3 mV at worst
        over every point and corner (full ``signoff run`` at commit c9e0217).
@@ -345,9 +346,11 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        ``sha_output_cm_margin`` (24 mV): 7.66, 11.99 and 12.39 mV (the CI
        run of commit 2dff525). ``make
        cm-mismatch`` at commit c487b64: every one of 40 samples within 30 mV,
-       22.47 mV at worst (``doc/sha_cm_mismatch.rst``).
-       ``cm_feedforward_error_mismatch`` stands in ``signoff/pending``: 2 of
-       40 samples over 24 mV, up to 28.08 mV (commit 7370538).
+       22.47 mV at worst; at commit 24d96ef 28.78 mV at worst
+       (``doc/sha_cm_mismatch.rst``).
+       ``cm_feedforward_error_mismatch``: 2 of 40 samples over 24 mV, up to
+       28.08 mV, at commit 7370538; every sample within 18.33 mV in the CI
+       run of commit 24d96ef.
    * - W3
      - At ff, 105 C, VDDA 3.0 V and an OTA input CM of 0.5 V the full-scale
        gain is 49.9 dB; no bench converted closer to full scale than
@@ -359,7 +362,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        the res_high_po bias (``doc/failures/ff-full-scale-gain.rst``).
      - ``ota_gain`` in ``signoff/ota.toml`` at commit 7370538: 76.92, 78.65
        and 69.54 dB at tt, ss and ff. ``make crossings`` at commit c487b64:
-       67.15 dB at ff_hot_low, in ``signoff/pending``. ``adc_dc`` in the CI
+       67.15 dB at ff_hot_low, and 67.24 dB at commit 667a228, in
+       ``signoff/pending``. ``adc_dc`` in the CI
        run of commit 2dff525: codes 509 and 2 at tt and ss at every input CM,
        509 and 3 at ff (1 LSB, the limit).
    * - W4
@@ -369,14 +373,14 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - ``make crossings`` also runs ``sha_cm_ends``, ``sha_loop``,
        ``mdac_loop``, ``mdac_settle``, ``latch_edge``, ``adc_dc`` and
        ``wake`` at the six crossings, nominal only.
-     - ``make crossings`` at commit c487b64 with the drawn blocks
-       (``doc/crossings.rst``): every row of the benches run met at the six
-       crossings but ``ota_dc_gain_full_scale`` at ff_hot_low (67.15 dB,
-       listed in ``signoff/pending``). At ss_passive_low the CM loop margins
-       are 61.9 degrees (SHA) and 58.1 degrees (MDAC) at worst. ``sha_cm``
-       was not run there, and the SHA output CM row fails at ss, 105 C,
-       VDDA 3.0 V in the hold of the sampled input for ADC input CM 2.0 to
-       2.375 V (listed in ``signoff/pending``).
+     - ``make crossings`` at commit 667a228 with the drawn blocks
+       (``doc/crossings.rst``), which also runs ``sha_cm``, ``ota_cm_dc``
+       and ``wake`` at all twelve crossings of VDDA and temperature: every
+       row of the benches run met wherever it ran but
+       ``ota_dc_gain_full_scale`` at ff_hot_low (67.24 dB, listed in
+       ``signoff/pending``). ``sha_output_cm`` 21.76 mV at worst (ss_hot),
+       the CM loop margins 55.9 degrees (SHA) and 51.9 degrees (MDAC) at
+       worst (ff_cold).
    * - W5
      - A fresh-clone CI took 230 CPU-minutes, past a 2-core machine's 120
        minutes.
@@ -386,7 +390,10 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        measure, and ``wake`` runs 12.9 us (``doc/simulation_cost.rst``).
      - The CI run of commit 2dff525, with every drawn block and the
        reference source: 167.1 CPU-minutes and 27.9 minutes of wall time on
-       eight cores, the longest simulation 3.6 CPU-minutes
+       eight cores, the longest simulation 3.6 CPU-minutes. The CI run of
+       commit 24d96ef, after two OTA resizes and the bias and wake-up rows:
+       210.3 CPU-minutes, about 105 minutes on two cores, the longest
+       simulation 5.2 CPU-minutes, over the 170 set for CI
        (``doc/simulation_cost.rst``).
    * - W6
      - Only the OTA core was drawn. The capacitor networks, their switches,
@@ -435,8 +442,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - Every unmet figure, stretch rows and records outside CI too, stands in
        ``signoff/pending``; the row has five cells; ``make cm-dc`` draws no
        mismatch samples and was run again.
-     - ``signoff/pending``; ``doc/ota_cm_dc.rst`` from ``make cm-dc`` at
-       commit a570adc.
+     - ``signoff/pending``; ``doc/ota_cm_dc.rst`` from ``make cm-dc``, now at
+       commit 24d96ef.
    * - M1
      - With mismatch, BIASOK stayed low at the final bias current in 11, 13
        and 4 of 40 samples at tt, ss and ff, so a part never converted.
@@ -488,7 +495,8 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
        41.7 mV at an ADC input CM of 2.125 V with a -0.985 V input.
      - critical
      - OTA resized (``doc/failures/sha-cm-hot-input-hold.rst``).
-     - ``sha_cm`` at every crossing (``make crossings``).
+     - ``sha_cm`` at every crossing (``make crossings`` at commit 667a228):
+       21.76 mV at worst, at ss_hot.
    * - Q1
      - The bias row allows a start of 1.5 us, and with six periods of BIASOK
        high a flag at 1.5 us after release gives the first code at 5.1 us.
@@ -540,4 +548,6 @@ not yet met, the column says so and the item stands in ``signoff/pending``.
      - Cascode bias branches and trim integrator tails at four times the
        current (``doc/failures/release-cm-recovery.rst``).
      - ``wake_first_cm`` and ``wake_cm_recovery`` at tt, ss and ff, with
-       mismatch samples.
+       mismatch samples: 9.9 mV and 1.05 us at worst (CI run of commit
+       24d96ef); ``wake`` at every crossing: 11.3 mV and 1.25 us
+       (``make crossings`` at commit 667a228).

@@ -112,7 +112,7 @@ device per finger, and ``layout/merge_fingers.py`` joins fingers with the same
 nets, width and length into one device with ``m`` (and the kit's ``mult``, so
 that mismatch scales with the total gate area). The two OTAs of the converter
 then simulate 76 transistors each (the schematic's 72 and four groups of
-shorted dummies), not 448, with the same widths, junctions and wiring
+shorted dummies), not the 532 fingers of commit 24d96ef, with the same widths, junctions and wiring
 capacitance. ``signoff`` checks that this netlist matches the schematic and
 holds Magic's capacitance (``doc/failures/extraction-finger-merge.rst``).
 
@@ -579,25 +579,29 @@ Areas
      - Size
      - Area
    * - OTA core
-     - 356.6 x 296.5 um
-     - 105,190 um2
+     - 403.3 x 317.5 um
+     - 127,442 um2
    * - SHA level, its core included
-     - 479.3 x 295.3 um
-     - 141,555 um2
+     - 526.0 x 316.3 um
+     - 166,393 um2
    * - MDAC level, its core included
-     - 570.9 x 295.3 um
-     - 168,585 um2
+     - 617.6 x 316.3 um
+     - 195,345 um2
    * - Comparator, one of two
      - 76.2 x 248.5 um
      - 18,712 um2
 
 The areas are the bounding boxes that ``signoff run`` reports
-(``ota.area_um2``, ``sha.area_um2``, ``mdac.area_um2``, ``comp.area_um2``) at
-commit 2199f20. The core grew from 253.4 um to 356.6 um wide with the 3 um
-cascodes of commit 7370538, and each level by the same 103 um. At commit b51bada the core is
-389.5 by 316.1 um (122,551 um2 in ``signoff run signoff/ota.toml``): the input
-and detector tails at 4 um length add 26 um of width, and the clearance of
-``vt`` and ``vbnr`` 7 um of width and 20 um of height (``doc/failures/sha-cm-hot-input-hold.rst``).
+(``ota.area_um2``, ``sha.area_um2``, ``mdac.area_um2``, ``comp.area_um2``) in
+the CI run of commit 24d96ef, and the sizes those that ``make layout`` prints.
+The core grew from 253.4 um to 356.6 um wide with the 3 um cascodes of commit
+7370538, and each level by the same 103 um. At commit b51bada the input and
+detector tails at 4 um length added 26 um of width, and the clearance of
+``vt`` and ``vbnr`` 7 um of width and 20 um of height
+(``doc/failures/sha-cm-hot-input-hold.rst``). At commit 24d96ef the cascode
+bias branches at 40 uA, the trim integrator's 12 uA tails and its 60 kohm
+resistor in three pieces add 14 um of width and 1 um of height
+(``doc/failures/release-cm-recovery.rst``).
 
 Converter rows with the drawn levels
 ------------------------------------

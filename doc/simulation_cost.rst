@@ -843,3 +843,92 @@ timepoints and the model's block deck on the default solver, while ``agree``
 fell from 21.7 to 20.4 and the loop benches from 28.9 to 23.6. No single
 simulation took more than 3.6 CPU-minutes. On a 2-core machine the whole run
 would take about 84 minutes, inside CI's 120.
+
+With the resized OTA, the bias flag and the release rows
+--------------------------------------------------------
+
+The CI run of commit 24d96ef (``.ci/run`` in a fresh clone, empty HOME, eight
+cores, alone on the machine) took 210.3 CPU-minutes (12,493.8 s user and
+124.0 s system) and 34.3 minutes of wall time. Since 2dff525 the OTA was
+resized twice (``doc/failures/sha-cm-hot-input-hold.rst``,
+``doc/failures/release-cm-recovery.rst``), ``sha_cm`` converts each level at
+both input signs, and the bias flag's mismatch rows, the BIASOK rows and the
+wake-up's mismatch and release rows were added. The table is read as above,
+with ``python3 benches/run_times.py``; the faults are read from their own
+folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ``adc``: ``sha_cm``
+     - 15
+     - 44.2
+     - 5.2
+   * - ``adc``: ``adc_dc``
+     - 9
+     - 31.8
+     - 3.9
+   * - ``adc``: ``model``
+     - 13
+     - 25.5
+     - 2.1
+   * - ``adc``: ``agree``
+     - 3
+     - 24.2
+     - 8.5 (one command: block runs and two transients)
+   * - ``adc``: ``sha_loop``
+     - 15
+     - 15.2
+     - 1.4
+   * - ``adc``: ``mdac_loop``
+     - 15
+     - 12.2
+     - 1.1
+   * - ``adc``: ``wake`` (3 nominal runs, 3 samples of the first case at tt)
+     - 6
+     - 12.0
+     - 3.0
+   * - ``adc``: ``sha_cm_ends``
+     - 3
+     - 3.5
+     - 1.3
+   * - ``adc``: ``bias_flag`` (3 nominal runs, 40 samples at each corner)
+     - 123
+     - 2.3
+     - under 0.1
+   * - ``adc``: ``power``, ``mdac_settle``, ``flow``, ``latch_edge``,
+       ``bias_start`` (63 runs), ``pd``, ``logic``
+     - 75
+     - 9.5
+     - 2.6
+   * - ``adc`` faults: MDAC capacitor, detector, reference decoder, logic
+     - 10
+     - 9.6
+     - 2.0
+   * - ``ota``: ``ota_cm_dc``, ``ota_offset``, ``ota_gain``
+     - 142
+     - 6.9
+     - 0.1
+   * - ``sha``: ``sha_hold``
+     - 3
+     - 2.6
+     - 0.9
+   * - ``comp``: ``comp_offset``
+     - 33
+     - 2.1
+     - 0.1
+   * - ``mdac``: ``mdac_gain``
+     - 3
+     - 0.6
+     - 0.2
+
+The runs add up to 202.2 minutes, and the layout checks, the build and the
+tests take the rest. Against the run of commit 2dff525, ``adc_dc`` grew from
+19.8 to 31.8 CPU-minutes, ``sha_cm`` from 37.1 to 44.2 and ``wake`` from 6.9
+to 12.0 (twice the runs). The longest single simulation took 5.2
+CPU-minutes. The run is over the 170 CPU-minutes set for CI: on a 2-core
+machine it would take about 105 minutes, inside CI's 120 with little room.

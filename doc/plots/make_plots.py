@@ -21,7 +21,7 @@ from model.run import SAMPLE_RATE, SINE_CYCLES  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("ss", "tt", "ff")
-CM_LINE = re.compile(r"^conversion \d+ at ([0-9.]+) V(?: \(jump\))?: output CM error ([-+0-9.]+) mV worst of \d+ holds, "
+CM_LINE = re.compile(r"^conversion \d+ at ([0-9.]+) V(?:, [-+0-9.]+ V input)?(?: \(jump\))?: output CM error ([-+0-9.]+) mV worst of \d+ holds, "
                      r"hold error ([-0-9.]+) mV")
 LOOP_LINE = re.compile(r"^at ([0-9.]+) V: dm ([-0-9.]+) deg at [0-9.]+ MHz, cm \(cmfb\) ([-0-9.]+) deg"
                        r" at [0-9.]+ MHz, cm \(out\) ([-0-9.]+) deg")
@@ -37,7 +37,7 @@ def collect(folder, bench, pattern):
             match = pattern.match(line)
             if match:
                 values = [float(x) for x in match.groups()]
-                # a level met twice (the jump back) keeps its larger figures
+                # a level met more than once (both input signs, the jump back) keeps its larger figures
                 known = points[corner].get(values[0], [0.0] * (len(values) - 1))
                 points[corner][values[0]] = [max(abs(v), k) for v, k in zip(values[1:], known)]
     if not any(points.values()):

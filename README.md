@@ -34,63 +34,74 @@ design failure met.
 
 ## Results
 
-Figures from the CI run of commit 2dff525 (`.ci/run` in a fresh clone, 28
-minutes on eight cores, 167 CPU-minutes), in which `signoff run` gave SIGNOFF
-PASS for `signoff/adc.toml`, `sha.toml`, `mdac.toml` and `comp.toml` and
-SIGNOFF OPEN for `signoff/ota.toml`, whose open row stands in
-`signoff/pending`. The OTA core, the SHA and MDAC levels and the comparators
-are drawn, and the converter's benches simulate their extracted netlists
-(`doc/layout.rst`), the other blocks their schematics; the reference pins are
-driven through the source that the datasheet states. Model rows come from the
-real-number model fitted at each corner from block runs on the same netlists
-(`doc/model.rst`), and the flow rows from the sequencer's routed layout
-(`doc/flow.rst`). Worst over the corners tt, ss and ff and over each row's `at`
-points. `doc/datasheet.rst` gives the figures as a user guide.
+Figures from the CI run of commit 24d96ef (`.ci/run` in a fresh clone, empty
+HOME, 34 minutes on eight cores, 210 CPU-minutes), in which `signoff run` gave
+SIGNOFF PASS for every configuration: `signoff/adc.toml`, `ota.toml`,
+`sha.toml`, `mdac.toml` and `comp.toml`. The OTA core, the SHA and MDAC levels
+and the comparators are drawn, and the converter's benches simulate their
+extracted netlists (`doc/layout.rst`), the other blocks their schematics; the
+reference pins are driven through the source that the datasheet states. Model
+rows come from the real-number model fitted at each corner from block runs on
+the same netlists (`doc/model.rst`), and the flow rows from the sequencer's
+routed layout (`doc/flow.rst`). Worst over the corners tt, ss and ff and over
+each row's `at` points; a row with samples gives the worst sample.
+`doc/datasheet.rst` gives the figures as a user guide.
 
 | Row | Limit | Worst | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sha_output_cm | ≤ 30 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted, with a +0.95 V differential input |
-| sha_output_cm_margin (own row) | ≤ 24 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | met, extracted, with a +0.95 V differential input |
-| sha_output_cm_ends (own row) | ≤ 30 mV | 11.5 mV | 6.8 | 9.3 | 11.5 | met, extracted |
-| sha_cm_loop_pm | ≥ 45° | 63.6° | 64.1 | 63.6 | 64.1 | met, extracted |
-| sha_dm_loop_pm | ≥ 45° | 66.6° | 66.7 | 67.5 | 66.6 | met, extracted |
-| mdac_cm_loop_pm | ≥ 45° | 60.4° | 61.4 | 60.4 | 61.4 | met, extracted |
-| mdac_dm_loop_pm | ≥ 45° | 69.4° | 69.9 | 70.9 | 69.4 | met, extracted |
-| mdac_settling | ≤ 70 ns | 37.1 ns | 28.8 | 37.1 | 22.4 | met, extracted |
-| select_margin (own row) | ≥ 1 ns | 2.52 ns | 2.57 | 2.69 | 2.52 | met, extracted |
-| comp_kick (own row) | ≤ 1.36 mV | 0.84 mV | 0.52 | 0.51 | 0.84 | met, extracted |
+| sha_output_cm | ≤ 30 mV | 12.4 mV | 10.1 | 12.4 | 10.4 | met, extracted, inputs of +0.985 V and -0.985 V |
+| sha_output_cm_margin (own row) | ≤ 24 mV | 12.4 mV | 10.1 | 12.4 | 10.4 | met, extracted |
+| sha_output_cm_ends (own row) | ≤ 30 mV | 11.4 mV | 8.4 | 11.4 | 7.3 | met, extracted |
+| sha_cm_loop_pm | ≥ 45° | 59.8° | 60.1 | 59.8 | 60.1 | met, extracted |
+| sha_dm_loop_pm | ≥ 45° | 67.1° | 67.4 | 67.1 | 67.8 | met, extracted |
+| mdac_cm_loop_pm | ≥ 45° | 55.5° | 55.9 | 55.5 | 56.1 | met, extracted |
+| mdac_dm_loop_pm | ≥ 45° | 70.3° | 70.4 | 70.4 | 70.3 | met, extracted |
+| mdac_settling | ≤ 70 ns | 35.2 ns | 25.1 | 35.2 | 19.9 | met, extracted |
+| select_margin (own row) | ≥ 1 ns | 2.54 ns | 2.56 | 2.71 | 2.54 | met, extracted |
+| comp_kick (own row) | ≤ 1.36 mV | 0.62 mV | 0.48 | 0.44 | 0.62 | met, extracted |
 | convert_typical | ≤ 1 LSB | 0 LSB | 0 | | | met, extracted |
 | convert_corners | ≤ 1 LSB | 1 LSB | 0 | 0 | 1 | met, extracted |
-| bias_startup | ≤ 1.5 µs | 0.60 µs | 0.54 | 0.60 | 0.46 | met, schematic (bias) |
+| bias_startup | ≤ 1.5 µs | 0.61 µs | 0.49 | 0.61 | 0.42 | met, schematic (bias) |
+| biasok_time (own row) | ≤ 0.6 µs | 0.46 µs | 0.36 | 0.46 | 0.31 | met, schematic (bias) |
+| biasok_time_mismatch (own row) | ≤ 0.6 µs, 20 samples | 0.50 µs | 0.38 | 0.50 | 0.32 | met, schematic (bias) |
+| biasok_start_mismatch (own row) | ≥ 90 %, 20 samples | 107.9 % | 109.3 | 109.0 | 107.9 | met, schematic (bias) |
+| bias_flag_mismatch (own row) | 0 parts, 40 samples | 0 | 0 | 0 | 0 | met, schematic (bias) |
+| bias_flag_margin (own row) | sigma/mean ≤ 0.2, 40 samples | 0.167 | 0.108 | 0.167 | 0.069 | met, schematic (bias) |
+| bias_flag_pd, bias_flag_vdda_absent (own rows) | 0 parts | 0 | 0 | 0 | 0 | met, schematic (bias) |
 | wake_first_code | ≤ 5 µs | 4.05 µs | 4.05 | 4.05 | 4.05 | met, extracted |
+| wake_first_code_mismatch (own row) | ≤ 5 µs, 3 samples | 4.05 µs | 4.05 | | | met, extracted |
 | wake_no_false_code | 0 codes | 0 | 0 | 0 | 0 | met, extracted |
-| supply_power | ≤ 14 mW | 7.92 mW | 7.92 | | | met, extracted |
+| wake_first_cm (own row) | ≤ 30 mV | 9.9 mV | 4.5 | 9.9 | 5.4 | met, extracted, first conversion after each release |
+| wake_first_cm_mismatch (own row) | ≤ 30 mV, 3 samples | 8.1 mV | 8.1 | | | met, extracted |
+| wake_cm_recovery (own row) | ≤ 1.5 µs | 1.05 µs | 1.05 | 1.05 | 0.65 | met, extracted |
+| wake_cm_recovery_mismatch (own row) | ≤ 1.5 µs, 3 samples | 1.05 µs | 1.05 | | | met, extracted |
+| supply_power | ≤ 14 mW | 8.52 mW | 8.52 | | | met, extracted |
 | powerdown_current | reported | 15.7 µA | 12.5 | 10.3 | 15.7 | stretch, extracted |
-| sha_output_cm_tight | ≤ 10 mV | 12.4 mV | 7.7 | 12.0 | 12.4 | stretch, with a +0.95 V differential input missed at ss and ff; with a negative near-full-scale input missed at tt, ss and ff |
+| sha_output_cm_tight | ≤ 10 mV | 12.4 mV | 10.1 | 12.4 | 10.4 | stretch, missed at tt, ss and ff |
 | logic_reset | 0 outputs | 0 | 0 | | | met, RTL |
 | logic_bench | 0 failures | 0 | 0 | | | met, RTL around the model |
-| model_sndr | ≥ 49 dB | 54.41 dB | 54.90 | 54.60 | 54.41 | met, model |
+| model_sndr | ≥ 49 dB | 54.39 dB | 54.85 | 54.79 | 54.39 | met, model |
 | model_agreement | ≤ 1 LSB | 1 LSB | 1 | 1 | 1 | met, model and extracted |
-| model_dnl_mismatch | ≤ 0.5 LSB | 0.34 LSB | 0.34 | | | stretch, model, 10 samples |
+| model_dnl_mismatch | ≤ 0.5 LSB | 0.25 LSB | 0.25 | | | stretch, model, 10 samples |
 | flow_routed | 0 violations | 0 | | | | met, flow |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.22, 0.633 ns | | | | met, flow |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.38, 0.155 ns | | | | met, flow |
-| ota_offset_sigma | ≤ 3 mV | 2.05 mV | 2.05 | | | met, extracted (vicm 2.5 V; 1.80 and 1.58 mV at 0.5 and 1.5 V) |
-| ota_dc_gain (own row) | ≥ 69 dB | 75.6 dB | 79.0 | 79.9 | 75.6 | met, extracted |
-| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 69.5 dB | 76.9 | 78.7 | 69.5 | met, extracted |
-| cm_feedforward_error (own row) | ≤ 24 mV | 8.2 mV | 7.1 | 6.5 | 8.2 | met, extracted |
-| cm_feedforward_error_mismatch (own row) | ≤ 24 mV, 20 samples | 28.1 mV | 28.1 | | 28.0 | missed at tt and ff, pending |
-| core_area | reported | 105,190 µm² | | | | stretch, drawn core |
-| sha_hold_error (sha.toml) | ≤ 1 mV | 0.140 mV | 0.140 | 0.110 | 0.033 | met, extracted level |
-| mdac_gain_error (mdac.toml) | ≤ 0.1% | 0.047% | 0.043 | 0.031 | 0.047 | met, extracted level |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.13, 0.631 ns | | | | met, flow |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.36, 0.154 ns | | | | met, flow |
+| ota_offset_sigma | ≤ 3 mV | 1.99 mV | 1.99 | | | met, extracted (vicm 2.5 V; 1.80 and 1.70 mV at 0.5 and 1.5 V) |
+| ota_dc_gain (own row) | ≥ 69 dB | 75.7 dB | 78.7 | 79.4 | 75.7 | met, extracted |
+| ota_dc_gain_full_scale (own row) | ≥ 69 dB | 69.8 dB | 76.6 | 78.2 | 69.8 | met, extracted |
+| cm_feedforward_error (own row) | ≤ 24 mV | 5.7 mV | 5.7 | 4.1 | 5.6 | met, extracted |
+| cm_feedforward_error_mismatch (own row) | ≤ 24 mV, 20 samples | 18.3 mV | 17.8 | | 18.3 | met, extracted |
+| core_area | reported | 127,442 µm² | | | | stretch, drawn core |
+| sha_hold_error (sha.toml) | ≤ 1 mV | 0.083 mV | 0.063 | 0.083 | 0.004 | met, extracted level |
+| mdac_gain_error (mdac.toml) | ≤ 0.1% | 0.047% | 0.041 | 0.023 | 0.047 | met, extracted level |
 | comp_decision_time (comp.toml) | ≤ 2 ns | 1.61 ns | 1.47 | 1.54 | 1.61 | met, extracted |
 | comp_offset_sigma_high, _low (comp.toml) | ≤ 30 mV | 13.0 mV | 11.5, 13.0 | | | met, extracted, 30 samples |
-| sha_area, mdac_area, comp area | reported | 141,555, 168,585, 18,712 µm² | | | | stretch, drawn |
+| sha_area, mdac_area, comp area | reported | 166,393, 195,345, 18,712 µm² | | | | stretch, drawn |
 
 Supply power counts the analog core, the level shifters and the logic output
 buffers on transistors. The sequencer itself runs as RTL there, and its routed
 layout draws about 30 uW at 5 MHz by OpenROAD's estimate with the logic
-bench's activity. The power-down current is taken with CLK running; with CLK
+bench's activity (30.2 uW in the same CI run). The power-down current is taken with CLK running; with CLK
 stopped it is 0.002 to 0.065 µA, and `doc/powerdown_current.rst` shows that
 the rest is the clock path. The offset is the sigma of 30 fixed-seed mismatch
 samples at tt. `signoff/pending` gives the reason for every open row, and
@@ -102,10 +113,10 @@ SHA output CM with fixed-seed mismatch (`make cm-mismatch`).
 The whole-converter benches restore ngspice's trtol, which XSPICE devices cut
 to 1, and take steps of at most 5 ns between clock edges. The extracted blocks
 join each device's parallel fingers into one transistor with a multiplier
-(the OTA simulates 76 transistors, not 448). An `adc_dc` run takes about 2.3
-CPU-minutes. The longest deck of the sign-off takes 3.6 CPU-minutes (the
-model bench at ff under the MDAC capacitor fault), and the agree command,
-which makes its block runs and two transients one after the other, 6.9.
+(the OTA simulates 76 transistors, not 532). In the CI run of commit 24d96ef
+an `adc_dc` run took 3.5 CPU-minutes on average and 3.9 at most, the longest
+single deck was a `sha_cm` run of 5.2 CPU-minutes, and the agree command,
+which makes its block runs and two transients one after the other, took 8.5.
 `doc/simulation_cost.rst` has the profile and the CPU time of each bench.
 
 ## Sign-off
@@ -156,9 +167,12 @@ feed-forward error against input CM at ss, tt and ff in `doc/ota_cm_dc.rst`
 (seconds), and `make crossings` runs each block's shortest bench and the
 converter's benches at the crossings of the specification's ranges
 (`signoff/crossings/`) and records them in `doc/crossings.rst`, failures too
-(about 210 CPU-minutes, six runs at a time). `make cm-mismatch` runs
+(570 CPU-minutes and 87 minutes of wall time at commit 667a228, up to twelve
+runs at a time); `python3 benches/cell_checks.py crossings --reuse COMMIT` judges
+the folders of the last such run, made at COMMIT, again and rewrites the
+record without simulating. `make cm-mismatch` runs
 `sha_cm_ends` for 20 fixed-seed mismatch samples at tt and ff and records them
-in `doc/sha_cm_mismatch.rst` (about 68 CPU-minutes). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
+in `doc/sha_cm_mismatch.rst` (93 CPU-minutes at commit 24d96ef, eight runs at a time). `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one
 corner while you design; `signoff/ota.toml` holds the OTA core's own benches
 and rows, its layout checks and its layout fault, and `signoff/sha.toml`,
 `mdac.toml` and `comp.toml` those of the other drawn blocks. `make layout`
