@@ -92,3 +92,8 @@ reads 9.9 mV at worst. A copy of the deck that released PD 6 ns before a
 rising edge of CLK, which the synchroniser still takes at that edge, read
 1.21 us at ss. ``sha_cm`` at ss_hot read 21.8 and 20.9 mV at the points
 2.0 and 2.5 V, as before, and ``mdac_loop`` at ff 56.1 deg at worst.
+
+``make crossings`` at commit 667a228 ran ``wake`` at all twelve crossings of
+VDDA and temperature: the last MDAC sampling edge outside 30 mV came 1.25 us
+after the release at worst (ss, 105 C, VDDA 3.0 V), and the first
+conversion's holds stayed within 11.3 mV (``doc/crossings.rst``).
